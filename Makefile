@@ -1,0 +1,41 @@
+# ------------------------------------------------------------------------------
+# Makefile   Build, sign-off and tests of ILIVET
+# ------------------------------------------------------------------------------
+SHELL   := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build test signoff pytest convert pending clean
+
+all: build
+
+include logic/Makefile.inc
+
+build: logic
+
+# every configuration runs, and any failure fails the target
+test: build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "== pytest"; \
+	python3 -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pytest: build
+	python3 -m pytest -q tests
+
+convert: build
+	@signoff sim signoff/ilivet.toml convert --corner tt | grep -E '^convert tt|count'
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# shift.py   Core at -30, 0 and +30 mV of pair threshold shift
+# ------------------------------------------------------------------------------
+import core_bench as bench
+import measure
+
+SHIFTS_MV = [-30, 0, 30]
+
+
+def main():
+    cells = bench.corner()
+    base, results = bench.run_points(cells, [{"shift": shift} for shift in SHIFTS_MV], "shift")
+    frequencies = [result["f"] for result in results]
+
+    # rows
+    bench.figure("sens_vv", measure.secant_sensitivity(SHIFTS_MV, [result["psense"] for result in results]))
+    bench.figure("slope_pct_mv", measure.slope_pct_per_mv(SHIFTS_MV, frequencies))
+    bench.figure("fmin_mhz", min(frequencies) / 1e6)
+    bench.figure("fmax_mhz", max(frequencies) / 1e6)
+    bench.figure("prescale_error", max(result["prescale_error"] for result in results))
+
+    # gain chain and levels
+    bench.figure("sense_gain_vv", measure.secant_sensitivity(SHIFTS_MV, [result["va"] for result in results]))
+    for shift, result in zip(SHIFTS_MV, results):
+        tag = f"{'m' if shift < 0 else 'p'}{abs(shift)}" if shift else "0"
+        bench.figure(f"f_{tag}_mhz", result["f"] / 1e6)
+        bench.figure(f"va_{tag}_v", result["va"])
+        bench.figure(f"vps_{tag}_v", cells["vdd"] - result["psense"])
+        bench.figure(f"power_{tag}_uw", result["power"] * 1e6)
+
+    # kit threshold of each pair device
+    for index, value in enumerate(base):
+        bench.figure(f"pair{index + 1}_delvto_mv", value * 1e3)
+
+
+if __name__ == "__main__":
+    bench.main(main)

@@ -1,0 +1,51 @@
+* ------------------------------------------------------------------------------
+* ilivet_follower.spice   Degenerated inverted follower with folded output
+* ------------------------------------------------------------------------------
+
+.subckt ilivet_follower VDD VSS EN VA PSENSE
+
+* ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+* local inverter, long to keep every non-sensing device at L >= 1 um
+xpen  ENB    EN   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+xnen  ENB    EN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=1 ad=0.145 as=0.145 pd=1.58   ps=1.58
+
+* ------------------------------------------------------------------------------
+* Input
+* ------------------------------------------------------------------------------
+* NF: 2/4, small gate load on VA, long against drain-voltage pull from the supply
+xnf   FD     VA   FS  VSS sky130_fd_pr__nfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
+* RS: 55 um, degenerates NF so that its current stays near linear in VA
+xrs   FS     VSS  VSS sky130_fd_pr__res_high_po_0p35 l=55
+
+* ------------------------------------------------------------------------------
+* Fold
+* ------------------------------------------------------------------------------
+* The output current is folded onto an nfet sink, so that PSENSE can fall to
+* 0.1 V at the slow corner without starving NF.
+* PM1, PM2: unit pfet mirror, 8/1 to keep NF's drain above 0.49 V at slow
+xpm1  FD     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+xpm2  FN     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+* NM1, NM2: ratio 2, wide for a low saturation voltage at the slow corner
+xnm1  FN     FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+xnm2  PSENSE FN   VSS VSS sky130_fd_pr__nfet_01v8 w=16   l=1 ad=4.64  as=4.64  pd=32.58  ps=32.58
+
+* ------------------------------------------------------------------------------
+* Load
+* ------------------------------------------------------------------------------
+* PL gives PSENSE the drop of a long pfet diode, which the converter's pfet
+* tracks. 200/1 keeps it in weak inversion, 0.88 V at tt, to leave room at slow.
+xpl   PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=200  l=1 ad=58    as=58    pd=400.58 ps=400.58
+* RL: 115 um, sets the follower gain near 2 against RS
+xrl   PD     PSENSE VSS sky130_fd_pr__res_high_po_0p35 l=115
+
+* ------------------------------------------------------------------------------
+* Off state
+* ------------------------------------------------------------------------------
+* switches, minimum long size
+xoffo PSENSE EN   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+xoffd FD     EN   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+xoffn FN     ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+.ends ilivet_follower

@@ -1,0 +1,209 @@
+# ------------------------------------------------------------------------------
+# test_measure.py   Known answers for the bench measurements
+# ------------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import temp  # noqa: E402
+
+
+def square(frequency, stop, step=5e-12, duty=0.5, phase=0.0):
+    time = np.arange(0, stop, step)
+    cycle = (time * frequency + phase) % 1.0
+    return time, np.where(cycle < duty, 1.8, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Numbers and printed values
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("text, value", [("0.15", 0.15), ("150n", 150e-9), ("1.5e-07", 1.5e-7), ("10k", 1e4),
+                                         ("1meg", 1e6), ("2.5u", 2.5e-6), ("{0.42}", 0.42)])
+def test_spice_number(text, value):
+    assert measure.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["abc", "", "1..2", "l=0.15"])
+def test_spice_number_garbled(text):
+    with pytest.raises(measure.MeasureError):
+        measure.spice_number(text)
+
+
+def test_printed_values():
+    log = "Note: something\nbase0 = 6.220317e-02\nbase1 = -1.5e-03\n"
+    assert measure.printed_values(log, ["base0", "base1"]) == {"base0": 0.06220317, "base1": -0.0015}
+
+
+@pytest.mark.parametrize("log", ["base0 = 1\n", "base0 = 1\nbase1 = x\n", "base0 = 1\nbase1 = 2\nbase1 = 3\n",
+                                 "base0 = 1\nbase1 = nan\n"])
+def test_printed_values_bad(log):
+    with pytest.raises(measure.MeasureError):
+        measure.printed_values(log, ["base0", "base1"])
+
+
+def test_read_columns_bad(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(CASES / "garbled.dat", ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(CASES / "one_vector.dat", ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "missing.dat", ["a"])
+
+
+# ------------------------------------------------------------------------------
+# Edges and frequency
+# ------------------------------------------------------------------------------
+def test_frequency_known():
+    time, value = square(250e6, 200e-9)
+    assert measure.frequency(time, value, 0.9, 20e-9, 200e-9) == pytest.approx(250e6, rel=1e-3)
+
+
+def test_frequency_counts_rising_edges_only():
+    # a 25 % duty cycle puts rising edges at whole periods; falling edges would sit a quarter period later
+    time, value = square(100e6, 100e-9, duty=0.25, phase=0.5)
+    edges = measure.rising_edges(time, value, 0.9)
+    cycles = edges * 100e6 + 0.5
+    assert np.allclose(cycles, np.round(cycles), atol=2e-3)
+    assert len(edges) == 10
+
+
+def test_frequency_no_edges():
+    time = np.linspace(0, 1e-6, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, np.full_like(time, 1.8), 0.9, 0, 1e-6)
+
+
+def test_count_edges_and_prescale():
+    time, fast = square(400e6, 1e-6)
+    _, slow = square(100e6, 1e-6)
+    fast_edges = measure.count_edges(time, fast, 0.9, 0.1e-6, 0.9e-6)
+    slow_edges = measure.count_edges(time, slow, 0.9, 0.1e-6, 0.9e-6)
+    assert fast_edges == 320 and slow_edges == 80
+
+
+def test_settling_time_known():
+    # frequency approaches 300 MHz as 1 - 0.1 exp(-t / 100 ns); it is within 1 % from 100 ns x ln 10
+    step, stop, tau = 2e-12, 1.5e-6, 100e-9
+    time = np.arange(0, stop, step)
+    frequency = 300e6 * (1 - 0.1 * np.exp(-time / tau))
+    phase = np.cumsum(frequency) * step
+    value = np.where(phase % 1.0 < 0.5, 1.8, 0.0)
+    settle = measure.settling_time(time, value, 0.9, 0.0, tolerance=0.01, final_from=1.0e-6)
+    assert settle == pytest.approx(tau * math.log(10), abs=5e-9)
+
+
+def test_level_settling_time_known():
+    time = np.linspace(0, 10e-6, 10001)
+    value = 5e-6 * (1 - np.exp(-time / 1e-6))
+    settle = measure.level_settling_time(time, value, 0.0, 0.01 * 5e-6)
+    assert settle == pytest.approx(1e-6 * math.log(100), rel=1e-2)
+
+
+def test_level_settling_time_unsettled():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.level_settling_time(time, np.sin(time * 4e7), 0.0, 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Figures of the specification
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("shifts, outputs", [([-30, 0, 30], [1.00, 0.88, 0.79]), ([30, -30, 0], [0.79, 1.00, 0.88]),
+                                             ([-30, 0, 30], [0.79, 0.88, 1.00])])
+def test_secant_sensitivity_takes_the_smaller(shifts, outputs):
+    # secants of 4 V/V and 3 V/V, in either order and either sign
+    assert measure.secant_sensitivity(shifts, outputs) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("shifts, frequencies", [([-30, 0, 30], [90e6, 100e6, 112e6]), ([0, 30, -30], [100e6, 112e6, 90e6]),
+                                                 ([-30, 0, 30], [112e6, 100e6, 90e6])])
+def test_slope(shifts, frequencies):
+    assert measure.slope_pct_per_mv(shifts, frequencies) == pytest.approx(22 / 60)
+
+
+@pytest.mark.parametrize("shifts", [[-30, 0], [-30, -30, 30], [0, 10, 30]])
+def test_slope_bad_points(shifts):
+    with pytest.raises(measure.MeasureError):
+        measure.slope_pct_per_mv(shifts, [1e8] * len(shifts))
+
+
+def test_reading_and_spread():
+    assert measure.reading_mv(101e6, 100e6, 0.5) == pytest.approx(2.0)
+    assert measure.spread([3.0, -1.0, 2.0]) == 4.0
+    assert measure.spread([-1.0, 3.0]) == 4.0
+    with pytest.raises(measure.MeasureError):
+        measure.spread([1.0])
+
+
+def test_temperature_shares():
+    # VA drifts 3 mV of threshold, the follower adds 2 mV, the VCO subtracts 4 mV: shares 3, 2, 4 and total 1
+    rows = [{"va": 0.0, "psense": 0.0, "f": 0.0}, {"va": 3.0, "psense": 5.0, "f": 1.0}]
+    shares = temp.shares(rows)
+    assert shares == {"drift_mv": 1.0, "sense_share_mv": 3.0, "follower_share_mv": 2.0, "vco_share_mv": 4.0}
+
+
+def test_temperature_referral():
+    # VA gain 2 V/V, PSENSE gain -4 V/V, slope 0.5 %/mV: 10 mV of drift everywhere
+    reference = {"va": 0.8, "psense": 1.2, "f": 100e6}
+    result = {"va": 0.82, "psense": 1.16, "f": 105e6}
+    row = temp.referred([result], reference, (2.0, -4.0, 5.0))[0]
+    assert row == pytest.approx({"va": 10.0, "psense": 10.0, "f": 10.0})
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("case, names", [("sense_schematic.spice", ["xa1", "xb1", "xb2", "xa2"]),
+                                         ("sense_extracted.spice", ["x2", "x3", "x4", "x5"])])
+def test_pair_devices(case, names):
+    assert measure.pair_devices((CASES / case).read_text()) == names
+
+
+def test_pair_devices_missing():
+    with pytest.raises(measure.MeasureError):
+        measure.pair_devices((CASES / "sense_nopair.spice").read_text())
+    with pytest.raises(measure.MeasureError):
+        measure.pair_devices("* empty\n")
+
+
+def test_inner_device():
+    name = measure.inner_device(["xcore", "xsense"], "XA1")
+    assert name == "m.xcore.xsense.xa1.msky130_fd_pr__nfet_01v8"
+
+
+# ------------------------------------------------------------------------------
+# Post scripts fail on a missing or garbled waveform
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("script, data", [("wake_post.py", "wake.dat"), ("startup_post.py", "startup.dat")])
+def test_post_scripts_fail_on_bad_input(tmp_path, script, data):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    (tmp_path / data).write_text((CASES / "garbled.dat").read_text())
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+def test_startup_post_known(tmp_path):
+    # three currents settling as 1 - exp(-t / 0.2 us) from their start, one never starting
+    time = np.arange(0, 110e-6, 10e-9)
+    columns = []
+    for start in (1e-6, 100e-6, 1e-6):
+        current = np.where(time > start, -5e-6 * (1 - np.exp(-(time - start) / 0.2e-6)), 0.0)
+        columns += [time, current]
+    np.savetxt(tmp_path / "startup.dat", np.column_stack(columns))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "startup_post.py")], env=environment,
+                          capture_output=True, text=True, check=True)
+    values = measure.printed_values(done.stdout, ["settle_us"])
+    assert values["settle_us"] == pytest.approx(0.2 * math.log(100), abs=0.02)
