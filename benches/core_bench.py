@@ -14,9 +14,9 @@ CORE = ROOT / "cells" / "ilivet_core.spice"
 SENSE_PATH = ["xcore", "xsense"]
 
 SETTLE = 1.0e-6
-WINDOW = 1.0e-6
+WINDOW = 0.5e-6
 ENABLE_AT = 20e-9
-STEP = 20e-12
+STEP = 50e-12
 
 # Kit noise and unparsed lines that make a run worthless
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"

@@ -1,0 +1,186 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst   ILIVET local NMOS threshold monitor
+.. ------------------------------------------------------------------------------
+
+==========================================
+ILIVET local NMOS threshold monitor, SKY130
+==========================================
+
+1. Description
+==============
+
+ILIVET reads the threshold voltage of one minimum-length nfet_01v8 pair as a count in a 20 µs window.
+A self-biased generator forces a fixed current through the pair in weak inversion, so that the node VA
+carries the sum of the two pair devices' threshold drops. A degenerated follower amplifies VA into the
+sensor output PSENSE, referred to VDD. The VCO's converter turns VDD - PSENSE into the current that
+starves a gated 9-stage ring. A level restorer and a divide-by-4 ripple prescaler clock a 12-bit
+saturating counter, which the conversion logic opens for 1000 cycles of the 50 MHz bench clock. The
+count rises with the pair's threshold. It is untrimmed, and a reading is taken as a difference against
+the same site's reference count or against the site's slope.
+
+2. Pins
+=======
+
+The IP has the pins in the next table. VDD and VSS supply the analog blocks and the logic alike.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - CLK
+     - in
+     - Bench clock, 50 MHz nominal
+   * - RST_N
+     - in
+     - Asserted asynchronously, released on CLK. COUNT, DONE, OVF and EN are 0 after reset
+   * - START
+     - in
+     - One CLK cycle high starts a conversion. Ignored while one runs
+   * - COUNT[11:0]
+     - out
+     - CK4 rising edges in the window, held until the next START
+   * - DONE
+     - out
+     - High from the capture of COUNT until the next START
+   * - OVF
+     - out
+     - The counter saturated at 4095
+
+3. Operation
+============
+
+START raises EN, which reaches the analog blocks through a sky130_fd_sc_hd__buf_2. After 50 cycles
+of CLK (1 µs) the window opens for 1000 cycles (20 µs). The window enters the CK4 domain through two
+flip-flops, so both of its edges are delayed alike. Eight cycles after the window closes, EN falls. CK4
+has then stopped, so COUNT is static when the CLK domain captures it and raises DONE. The counter
+saturates at 4095 and sets OVF. The CK4-domain flip-flops are held in asynchronous clear from the
+capture of COUNT until the next START, and the clear is released only while the window is closed.
+
+With EN low every block draws leakage only. VA and every ring node are forced to fixed levels, VBP and
+PSENSE are pulled to VDD, and the generator's start-up branch is off.
+
+4. Blocks
+=========
+
+4.1 Generator (ilivet_bias)
+---------------------------
+
+Two long nfets in weak inversion, N1 (5/1) and N2 (20/1) with 110 µm of res_high_po in its source,
+close a ΔVGS loop through a pfet mirror, so the unit current is n·UT·ln 4 / RS, about 0.43 µA at tt.
+The loop gain is about 0.42 at every corner. A weak pull-up charges a kick node that pulls VBP down
+until the detector, an nfet on the core node, takes the kick node low once the core conducts. VCAS
+for the sensing stage's cascode comes from a unit copy into two stacked nfet diodes.
+
+4.2 Sensing stage (ilivet_sense)
+--------------------------------
+
+The pair is four fingers of 0.42 × 0.15 µm, two for each device. Pair B is a diode from VA to node S1,
+and pair A, below the cascode N3, has its gate lifted above S1 by the long diode NL. Both pair devices
+carry one unit, so their threshold drops add and dVA/dVth is about 1 + nB/nL, 1.95 V/V. VA sits near
+0.75 V at tt. A negative loop through pair A's gates regulates the current split, and its phase
+margin has a row of its own. While EN is low, VA is parked at VSS, because holding any higher level
+would draw current.
+
+4.3 Follower (ilivet_follower)
+------------------------------
+
+NF (2/4) on VA with 55 µm of res_high_po in its source gives a current close to linear in VA. A pfet
+mirror folds it onto an nfet sink of twice its size, which pulls PSENSE down through the load, a wide
+pfet diode PL (200/1) in series with 115 µm of res_high_po. A resistor ratio sets the gain, about 2.
+
+4.4 VCO (ilivet_vco)
+--------------------
+
+The converter's pfet MP (20/1), with its gate on PSENSE and 150 µm of res_high_po to VDD in its
+source, feeds an nfet diode, and a 1600 µm resistor from VDD adds a floor current that holds the
+frequency at the low end. The diode current is mirrored into PBIAS and NBIAS, which starve nine
+stages of 0.42/0.3 switches. One stage is a NAND on EN. While EN is low every ring node is forced to
+its stop level by an unstarved device.
+
+4.5 Prescaler (ilivet_prescaler)
+--------------------------------
+
+Two inverters restore the ring's edges. Two static toggle flip-flops of clocked-inverter latches
+with clocked keepers divide by 4. The prescaler has no reset, and its starting phase moves the count
+by at most one.
+
+5. Characteristics
+==================
+
+CHARACTERISTICS
+
+6. Changes from the published design
+====================================
+
+The architecture is the sub-threshold process sensor of "A 45.6 µm² 13.4 µW 7.1 V/V Resolution
+Sub-Threshold Based Digital Process-Sensing Circuit in 45 nm CMOS" (Datta and Burleson, section 2.2),
+carried from 45 nm SOI to SKY130 bulk. The next table gives each change and its reason.
+
+.. list-table:: Changes from the published design
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - Long-channel nfet_01v8 and pfet_01v8 outside the pair
+     - SKY130 has no thick-oxide 1.8 V device
+   * - Stacked pair with a regulating loop instead of a positive-feedback pair
+     - The positive-feedback pair reached only 1.3 V/V at tt and 1.04 to 1.14 V/V at slow in
+       simulation, because pair B's share of the current moved about 40 times over corners. DIBL is
+       weaker at 0.15 µm than at 45 nm
+   * - Follower mirrored and degenerated by kit resistors
+     - Each gate-source drive is referred to the rail that sets its node, and a resistor ratio holds
+       the gain over corners
+   * - Converter degenerated by a kit resistor, with a floor current
+     - A linear converter keeps the slope below 1.2 %/mV, where an exponential copy reached 4 to 8 %/mV
+   * - Pair body on the substrate
+     - There is no floating SOI body, so the pair reads its threshold at zero body bias
+   * - 1.8 V supply, 0 to 70 °C
+     - The SoC's core domains
+   * - On-chip divide-by-4 and 12-bit counter instead of a divide-by-32 for pad probing
+     - The count is read by the SoC, and the starved ring's slow edges need a level restorer
+
+7. Verification
+===============
+
+The sign-off configuration ``signoff/ilivet.toml`` holds every row of the specification and the
+project's own rows, and ``signoff run`` judges them at tt, slow (ss, 1.62 V, 0 °C) and fast (ff,
+1.98 V, 70 °C). The benches are in the next table.
+
+.. list-table:: Benches
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bench
+     - Circuit and stimulus
+   * - shift
+     - Core at -30, 0 and +30 mV of pair threshold, set through each pair device's delvto on top of
+       the kit's own value. Sensitivity, slope, lowest and highest frequency, CK4 against CKV / 4
+   * - temp
+     - Core at 0, 17.5, 35, 52.5 and 70 °C, and ±30 mV at the corner's own temperature for the slope.
+       Drift and the share of each block
+   * - supply
+     - Core at 1.62 to 1.98 V in five steps, and the VCO alone at a fixed VDD - PSENSE
+   * - wake
+     - Core with EN rising and falling through the kit buffer. Settling and idle current
+   * - startup
+     - Generator and sensing stage from supply ramps of 1 µs and 100 µs and from EN
+   * - loops
+     - AC loop gain of the generator's loop and phase margin of the sensing stage's loop
+   * - convert
+     - Core with the logic in d_cosim, one conversion at 0 mV. Count, power, COUNT against CKV / 4
+   * - read
+     - As convert, at -30 and +30 mV, tt only
+   * - mismatch
+     - Core with 30 fixed-seed samples at tt, the pair set back to its drawn threshold
+   * - logic
+     - Reset test and self-checking bench of the logic in Icarus
+
+The noise of the clocked circuit is not yet estimated. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the estimate will come from ``.noise``.
