@@ -45,6 +45,13 @@ xpb1  VA   VA   S1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xpb2  VA   VA   S1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
+* Loop compensation
+* ------------------------------------------------------------------------------
+* CC: nfet gate on VA, about 130 fF in inversion, makes VA the loop's dominant
+* pole for 60 degrees of margin at slow, +30 mV
+xcc   VSS  VA   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* ------------------------------------------------------------------------------
 * Off state
 * ------------------------------------------------------------------------------
 * VA is parked at VSS, because any level above it would need a current. The

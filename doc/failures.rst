@@ -29,6 +29,13 @@ threshold drops add and dVA/dVth is about 1 + nB/nL, 1.95 V/V at every corner.
 Shrinking NL to gain phase margin lowered VA by 20 mV and pushed N3 into triode at fast, -30 mV. NL
 was restored, and the generator's NC2 was widened to 20/2, which lowers N3's source by 40 mV.
 
+1.3 Phase margin of the regulation loop at slow
+-----------------------------------------------
+
+The loops bench gave 57.5° of phase margin at slow, +30 mV, against the row's 60°, with a second pole
+near the lifted gate GA. A MOS capacitor of about 130 fF on VA made VA the dominant node, and the
+margin at slow became 69.6° at every offset.
+
 2. Generator
 ============
 
@@ -54,10 +61,57 @@ PSENSE clipped at 0.06 V and the worse secant fell to 0.8 V/V, because PL's drop
 corner shift exceeded the 1.62 V supply. PL was widened to 200/1, the resistor pair was retuned by
 sweep to 115 µm over 55 µm, and the output sink was widened, which gave 3.39 V/V.
 
-4. Conversion logic
+4. VCO and prescaler
+====================
+
+4.1 Prescaler race at slow, 820 MHz
+-----------------------------------
+
+The first prescaler used transmission-gate latches and stuck at slow, 820 MHz, because the skew of one
+inverter between CLOCK and CLOCKB let both latches conduct and race the toggle loop. Clocked-inverter
+latches, with the master 1.25 times larger, pass nothing while the clocks overlap.
+
+4.2 Slow start of PBIAS
+-----------------------
+
+The VCO took 57 ns to start at tt, because about 0.5 pF of starve gates hung on a PBIAS diode half a
+stage device in size, with a time constant near 20 ns. P2 was made one stage device and N2 five times
+N1, which gave 29 ns.
+
+4.3 Floor current in a positive loop
+------------------------------------
+
+A floor current from a pfet gated by PBIAS followed the converter's own current, and the slope reached
+3.4 /V at the low end of the window. A plain kit resistor now sets the floor.
+
+4.4 Converter pfet too far from the follower's density
+------------------------------------------------------
+
+An 8 µm converter pfet ran at about 1.0 V of VSG and would have been off at fast. At 20/1 it runs close
+to the current density of the follower's load, so their drops track, and its input load is about
+20 fF.
+
+4.5 Ring frequency rises with the supply (open)
+-----------------------------------------------
+
+With fixed biases the ring's frequency rises about 14 % over 1.62 to 1.98 V at 250 MHz, and the
+floor resistor and the mirrors' output conductance add about 8 %, 21.7 % in all at a fixed VDD -
+PSENSE of 1.2 V against the 3 % target. The pull-up side is barely starved, because the starve pfet
+must be 6 µm wide for headroom at 1.62 V. This is not fixed. A current that grows with the supply,
+subtracted from the converter's, or a current-fed rail for the ring would change the architecture and
+needs a review first.
+
+4.6 Slope at slow (open)
+------------------------
+
+At slow the pair's +62 mV corner shift puts VDD - PSENSE at 1.30 to 1.52 V, where the ss ring is near
+its speed limit (about 350 MHz with unlimited current), and the slope falls to about 0.22 to 0.27 %/mV
+against the row's 0.3 %/mV. This is not fixed.
+
+5. Conversion logic
 ===================
 
-4.1 Double clocking through the ADC bridge
+5.1 Double clocking through the ADC bridge
 ------------------------------------------
 
 The ADC bridge reports a level between its thresholds as unknown, and Icarus takes both 0 to x and
@@ -66,16 +120,16 @@ x to 1 as rising edges. CLK and CK4 were counted twice whenever a time point fel
 of 1250. Every input bit of the co-simulation top now keeps its last known level, as a Schmitt
 input would.
 
-4.2 A missing compiled logic hangs ngspice
+5.2 A missing compiled logic hangs ngspice
 ------------------------------------------
 
 Where the compiled logic is missing, ngspice waits instead of stopping. The tests run it with a time
 limit, and the benches check for the file before they start a conversion.
 
-5. Benches
+6. Benches
 ==========
 
-5.1 Ringing supply currents under trapezoidal integration
+6.1 Ringing supply currents under trapezoidal integration
 ---------------------------------------------------------
 
 A kit buffer whose input stepped once drew about ±1 µA from its input and supply for tens of

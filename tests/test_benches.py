@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------------------
+# test_benches.py   Deck assembly of the command benches
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import core_bench  # noqa: E402
+import read  # noqa: E402
+
+DEVICES = ["m.xcore.xsense.xpa1.msky130_fd_pr__nfet_01v8", "m.xcore.xsense.xpb1.msky130_fd_pr__nfet_01v8"]
+CELLS = {"header": "/run/header.spice", "netlist": "/run/cells.spice", "vdd": 1.62}
+
+
+def test_shift_lines_add_to_the_kit_value():
+    lines = core_bench.shift_lines(DEVICES, -30)
+    assert lines == ["alter @m.xcore.xsense.xpa1.msky130_fd_pr__nfet_01v8[delvto] = base0 + -0.03",
+                     "alter @m.xcore.xsense.xpb1.msky130_fd_pr__nfet_01v8[delvto] = base1 + -0.03"]
+    assert core_bench.read_base(DEVICES)[0] == "let base0 = @m.xcore.xsense.xpa1.msky130_fd_pr__nfet_01v8[delvto]"
+
+
+def test_corner_needs_signoff(monkeypatch):
+    for name in ("CORNER", "PROCESS", "VDD", "TEMP", "DIR", "HEADER", "NETLIST"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    with pytest.raises(core_bench.BenchError):
+        core_bench.corner()
+
+
+def test_conversion_deck_shifts_before_the_run():
+    deck = read.conversion_deck(CELLS, DEVICES, 30)
+    assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck
+    assert 'sim_args=["ilivet_ctrl.vvp"]' in deck and "$ROOT" not in deck
+    alter = deck.index("alter @m.xcore.xsense.xpb1.msky130_fd_pr__nfet_01v8[delvto] = base1 + 0.03")
+    assert deck.index("let base1 =") < alter < deck.index("\ntran ")
+    assert ".param vdd=1.62" in deck
+
+
+def test_conversion_deck_refuses_a_changed_deck(monkeypatch, tmp_path):
+    changed = tmp_path / "convert.sp"
+    changed.write_text(read.DECK.read_text().replace("$ROOT/build/logic/ilivet_ctrl.vvp", "elsewhere.vvp"))
+    monkeypatch.setattr(read, "DECK", changed)
+    with pytest.raises(core_bench.BenchError):
+        read.conversion_deck(CELLS, DEVICES, 30)
