@@ -137,3 +137,10 @@ microseconds in a transient with 2 ns steps, and the start-up bench read 99 µs 
 generator that had settled in 0.44 µs. Node voltages were right, but the device currents rang
 between time points under trapezoidal integration, and a run with 0.2 ns steps changed their
 values. Every transient bench now uses Gear integration, under which the same buffer draws 7 pA.
+
+6.2 Unsaved supply node in the convert deck
+-------------------------------------------
+
+The convert deck saved only the vectors that its figures use, and its thresholds were taken from
+v(vdd), which was not among them, so every measure failed after a 20 minute run. The deck now saves
+v(vdd), and signoff rejects a run whose measures fail.

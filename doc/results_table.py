@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "slow", "fast"]
+SOURCES = {"configured": "RTL"}
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 RST_BEGIN, RST_END = ".. results begin", ".. results end"
 
@@ -49,12 +50,10 @@ def entries(values_path):
         found = values.get(row["name"], {})
         cells = []
         for corner in CORNERS:
-            where = [key for key in found if key == corner or key.startswith(corner + " ")]
-            cells.append(", ".join(f"{found[key][0]:.4g}" for key in where) if where else "")
-        if "samples" in row and "tt" not in found:
-            samples = [value for key, (value, _) in found.items()]
-            cells[0] = f"{len(samples)} samples" if samples else ""
-        sources = sorted({source for _, source in found.values()})
+            where = [key for key in found if key == corner or key.startswith(corner + ",")]
+            cells.append(", ".join(f"{found[key][0]:.4g}" + (f" ({key[len(corner) + 2:]})" if key != corner else "")
+                                   for key in where) if where else "")
+        sources = sorted({SOURCES.get(source, source) for _, source in found.values()})
         status = "stretch" if row.get("stretch") else ("open" if row["name"] in open_rows else "met")
         if not found:
             status = "not measured, open" if row["name"] in open_rows else "not measured"
