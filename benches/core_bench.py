@@ -79,6 +79,11 @@ def transient(stop, save):
     return lines
 
 
+def log_errors(text):
+    """The lines of an ngspice log that make its results worthless."""
+    return [line.strip() for line in text.splitlines() if _ERROR.search(line)]
+
+
 def run_deck(text, name, folder):
     """Run one deck in batch mode in the folder; return its log, or fail on any error line or a bad exit."""
     folder = Path(folder)
@@ -92,7 +97,7 @@ def run_deck(text, name, folder):
     except FileNotFoundError:
         raise BenchError("ngspice is not installed") from None
     log.write_text(done.stdout + done.stderr)
-    bad = [line.strip() for line in (done.stdout + done.stderr).splitlines() if _ERROR.search(line)]
+    bad = log_errors(done.stdout + done.stderr)
     if done.returncode != 0 or bad:
         raise BenchError(f"{deck} failed (exit {done.returncode}): {bad[0] if bad else 'no error line'}; see {log}")
     return done.stdout

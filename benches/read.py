@@ -46,7 +46,7 @@ def main():
     for (folder, process), shift in zip(runs, SHIFTS_MV):
         log, _ = process.communicate(timeout=3600)
         (folder / "read.log").write_text(log)
-        bad = [line for line in log.splitlines() if bench._ERROR.search(line)]
+        bad = bench.log_errors(log)
         if process.returncode != 0 or bad:
             raise bench.BenchError(f"conversion at {shift:+d} mV failed: {bad[0] if bad else process.returncode}; see {folder}/read.log")
         values = measure.printed_values(log, FIGURES)

@@ -45,3 +45,9 @@ def test_conversion_deck_refuses_a_changed_deck(monkeypatch, tmp_path):
     monkeypatch.setattr(read, "DECK", changed)
     with pytest.raises(core_bench.BenchError):
         read.conversion_deck(CELLS, DEVICES, 30)
+
+
+def test_log_errors():
+    log = "Note: no compatibility mode selected\nError: unknown subckt: xcore\nTimestep too small\ncount = 1150\n"
+    assert core_bench.log_errors(log) == ["Error: unknown subckt: xcore", "Timestep too small"]
+    assert core_bench.log_errors("count = 1150\n") == []
