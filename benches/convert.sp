@@ -56,7 +56,9 @@ aen     [en_d] [en_drive] enable_out
 set num_threads=1
 option method=gear
 save v(vdd) v(clk) v(xcore.en) v(xcore.ckv) i(vcore) en_d done_d ovf_d count0_d count1_d count2_d count3_d count4_d count5_d count6_d count7_d count8_d count9_d count10_d count11_d
-tran 50p 22.2u 0 50p
+* print step only: ngspice caps its step at the print step, so 1 ns leaves the
+* step to its truncation error (count within one of a forced 50 ps run)
+tran 1n 22.2u
 
 * window edges from EN and the bench clock
 let half = 0.5 * v(vdd)[0]

@@ -25,7 +25,7 @@ def main():
         tag = f"{'m' if shift < 0 else 'p'}{abs(shift)}" if shift else "0"
         bench.figure(f"f_{tag}_mhz", result["f"] / 1e6)
         bench.figure(f"va_{tag}_v", result["va"])
-        bench.figure(f"vps_{tag}_v", cells["vdd"] - result["psense"])
+        bench.figure(f"psense_{tag}_v", result["psense"])
         bench.figure(f"power_{tag}_uw", result["power"] * 1e6)
 
     # kit threshold of each pair device
