@@ -18,8 +18,11 @@ xnen  ENB  EN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=1  ad=0.145  as=0.145  
 * (about 0.43 uA at tt). Its loop gain is near 0.42 at every corner.
 * N1: 5/1, about 90 nA per square, so the pair of replicas stays in weak inversion
 xn1   VN   VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
-* N2: four times N1 for the ln(4) term; L = 1 keeps VN's pole fast for the wake budget
-xn2   VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=20   l=1  ad=5.8    as=5.8    pd=40.58  ps=40.58
+* N2: four N1 units for the ln(4) term; L = 1 keeps VN's pole fast for the wake budget
+xn2a  VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2b  VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2c  VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2d  VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
 * RS: 110 um gives 50 mV across it at tt
 xrs   VR   VSS  VSS sky130_fd_pr__res_high_po_0p35 l=110
 
@@ -34,8 +37,12 @@ xp1   VBP  VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2  ad=1.16   as=1.16   
 xpc   VCAS VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
 * NC1: same density as N3, so N3's source sits one NC2 drop above VSS
 xnc1  VCAS VCAS VZ  VSS sky130_fd_pr__nfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
-* NC2: wide, so N3's source is near 0.45 V and N3 keeps 0.14 V at fast -30 mV
-xnc2  VZ   VZ   VSS VSS sky130_fd_pr__nfet_01v8 w=20   l=2  ad=5.8    as=5.8    pd=40.58  ps=40.58
+* NC2: five NC1 units, so N3's source is near 0.45 V and N3 keeps 0.14 V at fast -30 mV
+xnc2a VZ   VZ   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnc2b VZ   VZ   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnc2c VZ   VZ   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnc2d VZ   VZ   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnc2e VZ   VZ   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -45,7 +52,10 @@ xnc2  VZ   VZ   VSS VSS sky130_fd_pr__nfet_01v8 w=20   l=2  ad=5.8    as=5.8    
 * pull-up: 0.42/15, about 0.7 uA, the weakest pfet that the ss models accept
 xpk   KICK ENB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 * detector: four N1 units, about 1.7 uA capacity against the pull-up
-xnk   KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=20   l=1  ad=5.8    as=5.8    pd=40.58  ps=40.58
+xnka  KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xnkb  KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xnkc  KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xnkd  KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
 * kick: narrow and long, a weak pull on VBP that lets go as soon as KICK falls
 xst   VBP  KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 

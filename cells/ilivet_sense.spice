@@ -14,24 +14,29 @@ xnen  ENB  EN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.145  as=0.145
 * ------------------------------------------------------------------------------
 * Mirrors
 * ------------------------------------------------------------------------------
-* P2: two core units, 0.85 uA into VA for pair A and pair B
-xp2   VA   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
-* PL: half a unit into the level-shift diode
-xpl   GA   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58
+* Every pfet copy is the generator's 4/2 unit and every sink the 4/2 NB unit,
+* repeated, because the kit's width bins make a wider device no true multiple.
+* P2: two units into VA, one each for pair A and pair B
+xp2a  VA   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp2b  VA   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
+* PL: one unit into the level-shift diode
+xpl   GA   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
 * PB, NB: one unit to bias the sink
 xpb   NB   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
 xnb   NB   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
-* NS: 1.5 units, pair B's current plus the level-shift current
-xns   S1   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=6    l=2    ad=1.74   as=1.74   pd=12.58  ps=12.58
+* NS: two units, pair B's current plus the level-shift current
+xnsa  S1   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnsb  S1   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------
 * Cascode and level shift
 * ------------------------------------------------------------------------------
 * N3: same density as NC1 in the generator, so that it stays saturated
 xn3   VA   VCAS X   VSS sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
-* NL: 10/2 in weak inversion lifts S1 back by one long-device drop, which keeps
-* VA near 0.75 V and cancels part of the pair's own drift
-xnl   GA   GA   S1  VSS sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+* NL: two 10/2 in weak inversion, a full unit at the density of one 10/2 at half
+* a unit, lift S1 back by one long-device drop and keep VA near 0.75 V
+xnla  GA   GA   S1  VSS sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xnlb  GA   GA   S1  VSS sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * ------------------------------------------------------------------------------
 * Sensing pair
