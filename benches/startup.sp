@@ -29,8 +29,8 @@ xsenselate vdd_late 0 en_late vbp_late vcas_late va_late ilivet_sense
 .control
 set num_threads=1
 option method=gear
-save i(vfast) i(vslow) i(vlate)
+save i(vfast) i(vslow) i(vlate) v(xbiasfast.kick) v(xbiasslow.kick) v(xbiaslate.kick) v(xbiasfast.vr) v(xbiasslow.vr) v(xbiaslate.vr)
 tran 1n 110u 0 2n
-wrdata startup.dat i(vfast) i(vslow) i(vlate)
+wrdata startup.dat i(vfast) i(vslow) i(vlate) v(xbiasfast.kick) v(xbiasslow.kick) v(xbiaslate.kick) v(xbiasfast.vr) v(xbiasslow.vr) v(xbiaslate.vr)
 .endc
 .end

@@ -194,16 +194,38 @@ def test_post_scripts_fail_on_bad_input(tmp_path, script, data):
     assert done.returncode != 0
 
 
-def test_startup_post_known(tmp_path):
-    # three currents settling as 1 - exp(-t / 0.2 us) from their start, one never starting
+def startup_data(path, kick_end=0.0, delta_end=0.05):
+    """Three currents settling as 1 - exp(-t / 0.2 us) from their start, with KICK and the drop across RS."""
     time = np.arange(0, 110e-6, 10e-9)
-    columns = []
+    currents, kicks, deltas = [], [], []
     for start in (1e-6, 100e-6, 1e-6):
-        current = np.where(time > start, -5e-6 * (1 - np.exp(-(time - start) / 0.2e-6)), 0.0)
-        columns += [time, current]
-    np.savetxt(tmp_path / "startup.dat", np.column_stack(columns))
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+        currents.append(np.where(time > start, -5e-6 * (1 - np.exp(-(time - start) / 0.2e-6)), 0.0))
+        kicks.append(np.where(time > start + 0.5e-6, kick_end, 1.5))
+        deltas.append(np.where(time > start, delta_end, 0.0))
+    columns = []
+    for vector in currents + kicks + deltas:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def run_startup_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "startup_post.py")], env=environment,
                           capture_output=True, text=True, check=True)
-    values = measure.printed_values(done.stdout, ["settle_us"])
+    return measure.printed_values(done.stdout, ["settle_us", "fast_started", "late_kick_v"])
+
+
+def test_startup_post_known(tmp_path):
+    startup_data(tmp_path / "startup.dat")
+    values = run_startup_post(tmp_path)
     assert values["settle_us"] == pytest.approx(0.2 * math.log(100), abs=0.02)
+    assert values["fast_started"] == 1
+
+
+@pytest.mark.parametrize("kick_end, delta_end", [(1.2, 0.05), (0.0, 0.4), (0.0, 0.01)])
+def test_startup_post_held_kick_fails(tmp_path, kick_end, delta_end):
+    # a kick that stays high, or a drop across RS far from n·UT·ln 4, counts as no start
+    startup_data(tmp_path / "startup.dat", kick_end, delta_end)
+    values = run_startup_post(tmp_path)
+    assert values["fast_started"] == 0
+    assert values["settle_us"] > 100
