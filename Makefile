@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build
 
 include logic/Makefile.inc
+include layout/Makefile.inc
 
-build: logic
+build: logic layout
 
 # every configuration runs, and any failure fails the target
 test: build

@@ -1,0 +1,261 @@
+# ------------------------------------------------------------------------------
+# draw.py   Hand layouts of the bias and sense blocks
+# ------------------------------------------------------------------------------
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
+    "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
+    "via":   (68, 44), "met2":  (69, 20), "nsdm":  (93, 44), "psdm":  (94, 20),
+    "npc":   (95, 20), "rpm":   (86, 20), "polyres": (66, 13), "m2label": (69, 5),
+}
+
+TRACK   = 0.26
+PITCH   = 0.50
+GAP     = 0.80
+JOG     = 0.60
+
+
+# ------------------------------------------------------------------------------
+# Shapes
+# ------------------------------------------------------------------------------
+class Canvas:
+    def __init__(self, layout, cell):
+        self.cell = cell
+        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.index[layer]).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.index["m2label"]).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def column(canvas, x, y1, y2, cut):
+    # contacts stacked up a diffusion or tap column, joined on li and met1
+    count = max(1, int((y2 - y1 - 0.17) / 0.36) + 1)
+    span = 0.17 + (count - 1) * 0.36
+    start = (y1 + y2) / 2 - span / 2 + 0.085
+    for k in range(count):
+        y = start + k * 0.36
+        canvas.square(cut, x, y, 0.17)
+        canvas.square("mcon", x, y, 0.17)
+    top = start + (count - 1) * 0.36
+    canvas.box("li", x - 0.085, start - 0.165, x + 0.085, top + 0.165)
+    canvas.box("met1", x - 0.13, start - 0.145, x + 0.13, top + 0.145)
+    return start - 0.145
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# Each device returns its width and its terminals as (net, x, y, side), where
+# side "down" reaches the channel under the row and "up" the one above it.
+def mosfet(canvas, x0, y0, w, l, kind, drain, gate, source):
+    sd = 0.29
+    width = 2 * sd + l
+    canvas.box("diff", x0, y0, x0 + width, y0 + w)
+    implant = "nsdm" if kind == "n" else "psdm"
+    canvas.box(implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + w + 0.125)
+
+    xs, xd, xg = x0 + 0.145, x0 + width - 0.145, x0 + sd + l / 2
+    ys = column(canvas, xs, y0 + 0.06, y0 + w - 0.06, "licon")
+    column(canvas, xd, y0 + 0.06, y0 + w - 0.06, "licon")
+
+    pad = max(l, 0.33)
+    yc = y0 + w + 0.335
+    canvas.box("poly", x0 + sd, y0 - 0.13, x0 + sd + l, yc)
+    canvas.box("poly", xg - pad / 2, yc - 0.165, xg + pad / 2, yc + 0.165)
+    canvas.square("licon", xg, yc, 0.17)
+    canvas.box("npc", xg - pad / 2 - 0.02, yc - 0.185, xg + pad / 2 + 0.02, yc + 0.185)
+    canvas.box("li", xg - 0.165, yc - 0.085, xg + 0.165, yc + 0.085)
+    canvas.square("mcon", xg, yc, 0.17)
+    canvas.box("met1", xg - 0.13, yc - 0.145, xg + 0.13, yc + 0.145)
+
+    return width, [(source, xs, ys, "down"), (drain, xd, ys, "down"), (gate, xg, yc, "up")]
+
+
+def tap(canvas, x0, y0, kind, net):
+    width, height = 0.41, 0.41
+    canvas.box("tap", x0, y0, x0 + width, y0 + height)
+    implant = "psdm" if kind == "p" else "nsdm"
+    canvas.box(implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + height + 0.125)
+    ys = column(canvas, x0 + width / 2, y0 + 0.12, y0 + height - 0.12, "licon")
+    return width, [(net, x0 + width / 2, ys, "down")]
+
+
+def resistor(canvas, x0, y0, length, first, second):
+    # Heads are 0.35 wide so that a 0.19 by 2.0 contact sits with 0.08 all round.
+    head = 2.16
+    total = 2 * head + length
+    yc = y0 + 0.175
+    canvas.box("poly", x0, y0, x0 + total, y0 + 0.35)
+    canvas.box("polyres", x0 + head, y0, x0 + head + length, y0 + 0.35)
+    for layer in ("rpm", "psdm", "npc"):
+        canvas.box(layer, x0 - 0.2, yc - 0.635, x0 + total + 0.2, yc + 0.635)
+
+    ends = []
+    for start, net in ((x0, first), (x0 + head + length, second)):
+        canvas.box("licon", start + 0.08, yc - 0.095, start + head - 0.08, yc + 0.095)
+        canvas.box("li", start, yc - 0.095, start + head, yc + 0.095)
+        xm = start + head / 2
+        canvas.square("mcon", xm, yc, 0.17)
+        canvas.box("met1", xm - 0.13, yc - 0.145, xm + 0.13, yc + 0.145)
+        ends.append((net, xm, yc - 0.145, "down"))
+    return total, ends
+
+
+# ------------------------------------------------------------------------------
+# Rows and channels
+# ------------------------------------------------------------------------------
+def draw_row(canvas, y0, items):
+    # items are ("n"|"p", w, l, d, g, s), ("tap", kind, net) or ("res", l, a, b)
+    height = max([it[1] for it in items if it[0] in "np"] + [0.41, 0.35])
+    x = 0.0
+    pins = []
+    for it in items:
+        if it[0] in ("n", "p"):
+            width, found = mosfet(canvas, x, y0, it[1], it[2], it[0], it[3], it[4], it[5])
+        elif it[0] == "tap":
+            width, found = tap(canvas, x, y0, it[1], it[2])
+        else:
+            width, found = resistor(canvas, x, y0, it[1], it[2], it[3])
+        pins += found
+        x += width + GAP
+
+    # one well under the whole pfet row, so that no notch is left between devices
+    if any(it[0] == "p" for it in items):
+        canvas.box("nwell", -0.6, y0 - 0.6, x - GAP + 0.6, y0 + height + 0.6)
+    return height, x, pins
+
+
+def draw_cell(layout, name, rows):
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    y = 0.0
+    tracks = []
+    right = 0.0
+    for items in rows:
+
+        # nets of each channel
+        below = []
+        for it in items:
+            if it[0] in ("n", "p"):
+                below += [it[3], it[5]]
+            elif it[0] == "tap":
+                below.append(it[2])
+            else:
+                below += [it[2], it[3]]
+        below = list(dict.fromkeys(below))
+        above = list(dict.fromkeys(it[4] for it in items if it[0] in ("n", "p")))
+
+        # channel under the row, row, channel over it
+        below_tracks = {net: y + k * PITCH for k, net in enumerate(reversed(below))}
+        base = y + len(below) * PITCH + 0.6
+        height, width, pins = draw_row(canvas, base, items)
+        right = max(right, width)
+        top = base + height + 1.0
+        gate_tracks = {net: top + k * PITCH for k, net in enumerate(above)}
+        tracks += list(below_tracks.items()) + list(gate_tracks.items())
+
+        # drops from each terminal to its net's track
+        for net, x, yp, side in pins:
+            if side == "down":
+                yt = below_tracks[net]
+                canvas.box("met1", x - 0.13, yt - 0.16, x + 0.13, yp + 0.1)
+            else:
+                yt = gate_tracks[net]
+                canvas.box("met1", x - 0.13, yp - 0.1, x + 0.13, yt + 0.16)
+            canvas.square("via", x, yt, 0.15)
+        y = top + len(above) * PITCH + 0.6
+
+    # joiners at the right edge, one column for each net on several tracks
+    nets = list(dict.fromkeys(net for net, _ in tracks))
+    x = right + 0.4
+    for net in nets:
+        levels = [yt for n, yt in tracks if n == net]
+        if len(levels) > 1:
+            canvas.box("met1", x - 0.13, min(levels) - 0.16, x + 0.13, max(levels) + 0.16)
+            for yt in levels:
+                canvas.square("via", x, yt, 0.15)
+            x += JOG
+    end = x
+
+    # tracks and labels
+    for net, yt in tracks:
+        canvas.box("met2", -0.3, yt - TRACK / 2, end, yt + TRACK / 2)
+    for net in nets:
+        yt = min(yt for n, yt in tracks if n == net)
+        canvas.label(net, -0.2, yt)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+def n(w, l, d, g, s):
+    return ("n", w, l, d, g, s)
+
+
+def p(w, l, d, g, s):
+    return ("p", w, l, d, g, s)
+
+
+PTAP = ("tap", "p", "VSS")
+NTAP = ("tap", "n", "VDD")
+
+BIAS = [
+    [("res", 110, "VR", "VSS"), PTAP],
+    [PTAP, n(5, 1, "VBP", "VN", "VR"), n(5, 1, "VBP", "VN", "VR"), n(5, 1, "VN", "VN", "VSS"),
+     n(5, 1, "VBP", "VN", "VR"), n(5, 1, "VBP", "VN", "VR"), PTAP,
+     n(5, 1, "KICK", "VN", "VSS"), n(5, 1, "KICK", "VN", "VSS"), n(5, 1, "KICK", "VN", "VSS"),
+     n(5, 1, "KICK", "VN", "VSS"), PTAP],
+    [PTAP, n(4, 2, "VZ", "VZ", "VSS"), n(4, 2, "VZ", "VZ", "VSS"), n(4, 2, "VCAS", "VCAS", "VZ"),
+     n(4, 2, "VZ", "VZ", "VSS"), n(4, 2, "VZ", "VZ", "VSS"), n(4, 2, "VZ", "VZ", "VSS"), PTAP,
+     n(0.42, 4, "VBP", "KICK", "VSS"), n(0.5, 1, "ENB", "EN", "VSS"), n(1, 1, "VN", "ENB", "VSS"),
+     n(1, 1, "VCAS", "ENB", "VSS"), n(1, 1, "KICK", "ENB", "VSS"), PTAP],
+    [NTAP, p(4, 2, "VN", "VBP", "VDD"), p(4, 2, "VCAS", "VBP", "VDD"), p(4, 2, "VBP", "VBP", "VDD"),
+     NTAP, p(0.42, 15, "KICK", "ENB", "VDD"), p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "VBP", "EN", "VDD"),
+     NTAP],
+]
+
+DUMMY = n(0.42, 0.15, "VSS", "VSS", "VSS")
+PAIR_A = n(0.42, 0.15, "X", "GA", "VSS")
+PAIR_B = n(0.42, 0.15, "VA", "VA", "S1")
+
+SENSE = [
+    [PTAP, DUMMY, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY, PTAP,
+     n(4, 4, "VSS", "VA", "VSS"), PTAP],
+    [PTAP, n(4, 2, "S1", "NB", "VSS"), n(4, 2, "NB", "NB", "VSS"), n(4, 2, "S1", "NB", "VSS"), PTAP,
+     n(4, 2, "VA", "VCAS", "X"), n(10, 2, "GA", "GA", "S1"), n(10, 2, "GA", "GA", "S1"), PTAP],
+    [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), n(1, 1, "VA", "ENB", "VSS"), n(1, 1, "NB", "ENB", "VSS"),
+     n(1, 1, "GA", "ENB", "VSS"), PTAP],
+    [NTAP, p(4, 2, "VA", "VBP", "VDD"), p(4, 2, "GA", "VBP", "VDD"), p(4, 2, "NB", "VBP", "VDD"),
+     p(4, 2, "VA", "VBP", "VDD"), NTAP, p(1, 1, "ENB", "EN", "VDD"), NTAP],
+]
+
+CELLS = {"ilivet_bias": BIAS, "ilivet_sense": SENSE}
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+def main():
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(target, exist_ok=True)
+    for name, rows in CELLS.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        draw_cell(layout, name, rows)
+        layout.write(os.path.join(target, name + ".gds"))
+
+
+if __name__ == "__main__":
+    main()
