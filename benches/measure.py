@@ -235,6 +235,9 @@ def pair_devices(text, cell="ilivet_sense", model="sky130_fd_pr__nfet_01v8", len
         positional = [word for word in words[1:] if "=" not in word]
         if model.lower() not in (word.lower() for word in positional):
             continue
+        # layout dummies have every terminal on one net
+        if len({node.lower() for node in positional[:3]}) == 1:
+            continue
         parameters = device_parameters(line)
         if "l" not in parameters:
             raise MeasureError(f"device {words[0]} has no length")
@@ -253,3 +256,53 @@ def inner_device(path, instance, model="sky130_fd_pr__nfet_01v8"):
     if not instance.lower().startswith("x"):
         raise MeasureError(f"{instance} is not a subcircuit instance of the kit's {model}")
     return "m." + ".".join(part.lower() for part in [*path, instance]) + ".m" + model.lower()
+
+
+def mos_devices(text, cell):
+    """Kit MOS instances of one subcircuit as dicts of name, drain, gate, source, bulk, model and kind."""
+    found = []
+    for line in subcircuit_lines(text, cell):
+        words = line.split()
+        if words[0][0].lower() != "x":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        models = [word.lower() for word in positional if re.match(r"sky130_fd_pr__[np]fet_", word, re.I)]
+        if not models:
+            continue
+        if len(positional) < 5 or positional[4].lower() != models[0]:
+            raise MeasureError(f"device {words[0]} does not have four terminals before its model")
+        drain, gate, source, bulk = (node.lower() for node in positional[:4])
+        found.append({"name": words[0].lower(), "drain": drain, "gate": gate, "source": source, "bulk": bulk,
+                      "model": models[0], "kind": "p" if "pfet" in models[0] else "n"})
+    return found
+
+
+def select_devices(devices, drain, gate):
+    """The devices with their drain on net drain and their gate on net gate."""
+    chosen = [device for device in devices if device["drain"] == drain.lower() and device["gate"] == gate.lower()]
+    if not chosen:
+        raise MeasureError(f"no device has its drain on {drain} and its gate on {gate}")
+    return chosen
+
+
+def saturation_margin(vds, vdsat):
+    """VDS beyond VDSAT in volts, whatever the device's polarity."""
+    return abs(vds) - abs(vdsat)
+
+
+def all_mos(text, cell, path):
+    """ngspice names of every kit MOS device in a cell and the subcircuits it instantiates, in order."""
+    defined = {line.split()[1].lower() for line in text.splitlines()
+               if line.split() and line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
+    found = []
+    for line in subcircuit_lines(text, cell):
+        words = line.split()
+        if words[0][0].lower() != "x":
+            continue
+        positional = [word.lower() for word in words[1:] if "=" not in word]
+        models = [word for word in positional if re.match(r"sky130_fd_pr__[np]fet_", word)]
+        if models:
+            found.append(inner_device(path, words[0], models[0]))
+        elif positional and positional[-1] in defined:
+            found += all_mos(text, positional[-1], [*path, words[0].lower()])
+    return found

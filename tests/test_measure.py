@@ -229,3 +229,13 @@ def test_startup_post_held_kick_fails(tmp_path, kick_end, delta_end):
     values = run_startup_post(tmp_path)
     assert values["fast_started"] == 0
     assert values["settle_us"] > 100
+
+
+def test_pair_devices_skip_layout_dummies():
+    text = """.subckt ilivet_sense VDD VSS VA
+X0 x ga VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X2 VA VA s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+"""
+    assert measure.pair_devices(text) == ["x0", "x2"]
