@@ -33,10 +33,9 @@ xnsb  S1   NB   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16   as=1.16 
 * ------------------------------------------------------------------------------
 * N3: same density as NC1 in the generator, so that it stays saturated
 xn3   VA   VCAS X   VSS sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
-* NL: two 10/2 in weak inversion, a full unit at the density of one 10/2 at half
-* a unit, lift S1 back by one long-device drop and keep VA near 0.75 V
-xnla  GA   GA   S1  VSS sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
-xnlb  GA   GA   S1  VSS sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+* NL: 10/2 in weak inversion at one unit lifts S1 back by one long-device drop.
+* Its density sets VA near 0.75 V, where the follower keeps its range at slow.
+xnl   GA   GA   S1  VSS sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * ------------------------------------------------------------------------------
 * Sensing pair

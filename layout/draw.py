@@ -234,7 +234,7 @@ SENSE = [
     [PTAP, DUMMY, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY, PTAP,
      n(4, 4, "VSS", "VA", "VSS"), PTAP],
     [PTAP, n(4, 2, "S1", "NB", "VSS"), n(4, 2, "NB", "NB", "VSS"), n(4, 2, "S1", "NB", "VSS"), PTAP,
-     n(4, 2, "VA", "VCAS", "X"), n(10, 2, "GA", "GA", "S1"), n(10, 2, "GA", "GA", "S1"), PTAP],
+     n(4, 2, "VA", "VCAS", "X"), n(10, 2, "GA", "GA", "S1"), PTAP],
     [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), n(1, 1, "VA", "ENB", "VSS"), n(1, 1, "NB", "ENB", "VSS"),
      n(1, 1, "GA", "ENB", "VSS"), PTAP],
     [NTAP, p(4, 2, "VA", "VBP", "VDD"), p(4, 2, "GA", "VBP", "VDD"), p(4, 2, "NB", "VBP", "VDD"),
