@@ -150,13 +150,102 @@ def read_point(folder, index, names, vdd, stop):
     }
 
 
-def run_points(cells, points, name, stop=None):
+# ------------------------------------------------------------------------------
+# Device probes: mirror ratios and saturation margins
+# ------------------------------------------------------------------------------
+# Devices are found by the nets on their drain and gate, which extraction keeps,
+# never by instance name. Each ratio is the summed drain current of the first
+# group over the second, with the ratio that the unit devices are meant to give.
+RATIOS = [
+    ("sense_p2_pb", "ilivet_sense", ["xcore", "xsense"], ("VA", "VBP"), ("NB", "VBP"), 2),
+    ("sense_pl_pb", "ilivet_sense", ["xcore", "xsense"], ("GA", "VBP"), ("NB", "VBP"), 1),
+    ("sense_ns_nb", "ilivet_sense", ["xcore", "xsense"], ("S1", "NB"), ("NB", "NB"), 2),
+    ("sense_pair_a_b", "ilivet_sense", ["xcore", "xsense"], ("X", "GA"), ("VA", "VA"), 1),
+    ("bias_p1_p0", "ilivet_bias", ["xcore", "xbias"], ("VBP", "VBP"), ("VN", "VBP"), 1),
+    ("bias_pc_p0", "ilivet_bias", ["xcore", "xbias"], ("VCAS", "VBP"), ("VN", "VBP"), 1),
+]
+
+# Saturation margin is judged on the static devices of the signal chain: gates
+# on EN or ENB, MOS capacitors, devices carrying under 1 nA and devices whose
+# VDS swings by more than 50 mV in the window (ring and shifter) are left out.
+MARGIN_CELLS = [("ilivet_sense", ["xcore", "xsense"]), ("ilivet_follower", ["xcore", "xfollower"]),
+                ("ilivet_vco", ["xcore", "xvco"])]
+MARGIN_LEAST_A = 1e-9
+MARGIN_STATIC_V = 0.05
+
+
+def probe_devices(netlist_text):
+    """Ratio groups and margin devices as (label, ngspice device name) lists."""
+    ratio_groups = []
+    for label, cell, path, first, second, designed in RATIOS:
+        devices = measure.mos_devices(netlist_text, cell)
+        groups = []
+        for drain, gate in (first, second):
+            groups.append([measure.inner_device(path, device["name"], device["model"])
+                           for device in measure.select_devices(devices, drain, gate)])
+        ratio_groups.append((label, groups, designed))
+    margin = []
+    for cell, path in MARGIN_CELLS:
+        for device in measure.mos_devices(netlist_text, cell):
+            if device["gate"] in ("en", "enb") or device["drain"] == device["source"]:
+                continue
+            margin.append((".".join(path[1:] + [device["name"]]), measure.inner_device(path, device["name"], device["model"])))
+    return ratio_groups, margin
+
+
+def probe_lines(index, ratio_groups, margin, start, stop):
+    """Saves before the transient, and measures after it, for one point."""
+    names = sorted({device for _, groups, _ in ratio_groups for group in groups for device in group} |
+                   {device for _, device in margin})
+    saves = [f"@{device}[id]" for device in names] + \
+            [f"@{device}[{quantity}]" for _, device in margin for quantity in ("vds", "vdsat")]
+    measures, printed = [], []
+    for number, device in enumerate(names):
+        measures.append(f"meas tran p{index}_i{number} avg @{device}[id] from={start:g} to={stop:g}")
+        printed.append((f"p{index}_i{number}", device))
+    for number, (_, device) in enumerate(margin):
+        for quantity, kind in (("vds", "avg"), ("vdsat", "avg"), ("vds", "pp")):
+            measures.append(f"meas tran p{index}_m{number}_{quantity}_{kind} {kind} @{device}[{quantity}] "
+                            f"from={start:g} to={stop:g}")
+    return saves, measures, names
+
+
+def read_probes(log, index, names, ratio_groups, margin):
+    """Ratios and the smallest saturation margin of one point."""
+    wanted = [f"p{index}_i{number}" for number in range(len(names))]
+    wanted += [f"p{index}_m{number}_{quantity}_{kind}" for number in range(len(margin))
+               for quantity, kind in (("vds", "avg"), ("vdsat", "avg"), ("vds", "pp"))]
+    values = measure.printed_values(log, wanted)
+    current = {device: values[f"p{index}_i{number}"] for number, device in enumerate(names)}
+    ratios = {}
+    for label, (first, second), designed in ratio_groups:
+        below = sum(current[device] for device in second)
+        if below == 0:
+            raise measure.MeasureError(f"ratio {label}: the reference group carries no current")
+        ratios[label] = sum(current[device] for device in first) / below
+    least = None
+    for number, (label, device) in enumerate(margin):
+        if abs(current[device]) < MARGIN_LEAST_A or values[f"p{index}_m{number}_vds_pp"] > MARGIN_STATIC_V:
+            continue
+        value = measure.saturation_margin(values[f"p{index}_m{number}_vds_avg"], values[f"p{index}_m{number}_vdsat_avg"])
+        if least is None or value < least[0]:
+            least = (value, label)
+    if least is None:
+        raise measure.MeasureError("no static device of the chain to judge the saturation margin on")
+    return ratios, least
+
+
+def run_points(cells, points, name, stop=None, probes=False):
     """Core at each point (shift in mV, and optionally temp and vdd), in one ngspice run.
 
-    Returns the kit delvto of each pair device and one result a point.
+    Returns the kit delvto of each pair device and one result a point. With probes, each result
+    also holds the mirror ratios and the smallest saturation margin of the chain.
     """
     stop = SETTLE + WINDOW if stop is None else stop
     devices = pair(cells["netlist"])
+    netlist_text = Path(cells["netlist"]).read_text()
+    ratio_groups, margin = probe_devices(netlist_text) if probes else ([], [])
+    probe_names = None
     control = [".control", "set num_threads=1", "option method=gear"] + read_base(devices)
     names = None
     for index, point in enumerate(points):
@@ -166,6 +255,9 @@ def run_points(cells, points, name, stop=None):
         control += [f"alter vsup dc = {vdd:g}", f"alter @ven[pulse] = [ 0 {vdd:g} {ENABLE_AT:g} 1e-10 1e-10 1 2 ]"]
         control += shift_lines(devices, point.get("shift", 0))
         lines, names = point_lines(index, stop)
+        if probes:
+            saves, measures, probe_names = probe_lines(index, ratio_groups, margin, stop - WINDOW, stop)
+            lines = [lines[0] + " " + " ".join(saves)] + lines[1:2] + measures + lines[2:]
         control += lines
     control += [".endc", ".end"]
     deck = core_testbench(cells["vdd"], cells) + "\n".join(control) + "\n"
@@ -173,6 +265,9 @@ def run_points(cells, points, name, stop=None):
     base = measure.printed_values(log, [f"base{index}" for index in range(len(devices))])
     results = [read_point(cells["dir"], index, names, point.get("vdd", cells["vdd"]), stop)
                for index, point in enumerate(points)]
+    if probes:
+        for index, result in enumerate(results):
+            result["ratios"], result["margin"] = read_probes(log, index, probe_names, ratio_groups, margin)
     return [base[f"base{index}"] for index in range(len(devices))], results
 
 

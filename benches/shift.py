@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # shift.py   Core at -30, 0 and +30 mV of pair threshold shift
 # ------------------------------------------------------------------------------
+import sys
+
 import core_bench as bench
 import measure
 
@@ -9,7 +11,7 @@ SHIFTS_MV = [-30, 0, 30]
 
 def main():
     cells = bench.corner()
-    base, results = bench.run_points(cells, [{"shift": shift} for shift in SHIFTS_MV], "shift")
+    base, results = bench.run_points(cells, [{"shift": shift} for shift in SHIFTS_MV], "shift", probes=True)
     frequencies = [result["f"] for result in results]
 
     # rows
@@ -27,6 +29,16 @@ def main():
         bench.figure(f"va_{tag}_v", result["va"])
         bench.figure(f"psense_{tag}_v", result["psense"])
         bench.figure(f"power_{tag}_uw", result["power"] * 1e6)
+
+    # mirror ratios at zero shift, and the smallest saturation margin of the chain
+    for label, value in results[1]["ratios"].items():
+        bench.figure(f"ratio_{label}", value)
+    for shift, result in zip(SHIFTS_MV, results):
+        tag = f"{'m' if shift < 0 else 'p'}{abs(shift)}" if shift else "0"
+        bench.figure(f"margin_{tag}_mv", result["margin"][0] * 1e3)
+    least = min((result["margin"] + (shift,) for shift, result in zip(SHIFTS_MV, results)))
+    bench.figure("margin_min_mv", least[0] * 1e3)
+    print(f"smallest saturation margin: {least[1]} at {least[2]:+d} mV", file=sys.stderr)
 
     # kit threshold of each pair device
     for index, value in enumerate(base):
