@@ -108,6 +108,29 @@ At slow the pair's +62 mV corner shift puts VDD - PSENSE at 1.30 to 1.52 V, wher
 its speed limit (about 350 MHz with unlimited current), and the slope falls to about 0.22 to 0.27 %/mV
 against the row's 0.3 %/mV. This is not fixed.
 
+4.7 Current-fed ring with a falling count, second attempt (open)
+-----------------------------------------------------------------
+
+The second attempt at 4.5 and 4.6 fed the ring as a whole into its own rail VR, with the ring's pfets
+in a well on VR, a level shifter to CKV and a floor of six generator units, and let the count fall
+with threshold. The follower subtracted NF's current from eight generator units into an 8/1 nfet
+diode and 240 µm of res_high_po, and the converter nfet MN (two 8/1 units, 120 µm) fed a 16/4 pfet
+mirror into VR. On the ``shift`` bench the slope was 0.34 %/mV at tt, 0.63 %/mV at slow and
+0.15 %/mV at fast, the sensitivity 3.49, 4.03 and 3.01 V/V, and fmin 177, 102 and 285 MHz. MN left
+saturation at tt and fast, -30 mV (margins of -37 and -91 mV), because the pfet mirror's diode needs
+about 1.2 V of VSG at a few µA, so PSENSE at the -30 mV end was above MN's drain less a threshold.
+The supply, temperature and wake benches were not run on it. It was not adopted, and the first cut's
+follower and VCO stay. A lower PSENSE level with the same gain (smaller RL and RS, more I_0) or a
+weak-inversion load and MN unit are the next steps.
+
+4.8 Unit mirrors raised VA and clipped the follower at slow
+-----------------------------------------------------------
+
+Building the sensing stage's mirrors from true 4/2 units gave pair A and pair B one full unit each
+and NL a lower density, which raised VA by 31 mV at tt. With the first cut's follower this put PSENSE
+at 0.07 V at slow, +30 mV, and the sensitivity fell to 2.50 V/V at slow. NL went back to one 10/2
+device at one unit, which brings VA back to within a few mV of the first cut.
+
 5. Conversion logic
 ===================
 
@@ -144,3 +167,14 @@ values. Every transient bench now uses Gear integration, under which the same bu
 The convert deck saved only the vectors that its figures use, and its thresholds were taken from
 v(vdd), which was not among them, so every measure failed after a 20 minute run. The deck now saves
 v(vdd), and signoff rejects a run whose measures fail.
+
+6.3 A coarser print step did not speed the conversion
+-----------------------------------------------------
+
+The transient benches forced a 50 ps step, and ``convert`` took 25 min at tt. With a print step of
+1 ns and a step limit of 200 ps the count moved from 1150 to 1151, ``shift`` fell from 176 s to 131 s,
+but ``convert`` still took 28.6 min on a machine shared with other simulations. ngspice's ``rusage``
+on the first 3 µs of the deck gave 62,015 accepted and 26,370 rejected time points, about 100 a ring
+period, with 138 of 190 s spent loading the device models, so the ring's own edges and the model
+evaluation set the time, not the print step. Trapezoidal integration ran the same 3 µs in 128 s
+against 173 s, but it is not used, because of 6.1. The conversion stays the longest run (open).
