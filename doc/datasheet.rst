@@ -90,7 +90,10 @@ would draw current.
 Every current ratio is built from repeated 4/2 units, because the kit's width bins make a wider device
 no true multiple. P2 is two pfet units, PL and PB one each, NS two nfet units of NB, and NL two 10/2
 devices. Pair A's source is on VSS, while pair B's source S1 is held by NS 63 to 171 mV above VSS over
-corners and ±30 mV, so pair B's body effect is part of the sensitivity.
+corners and ±30 mV, so pair B's body effect is part of the sensitivity. A run of the ``shift`` bench
+at tt on the schematic, with a copy of the stage whose pair B has its body on S1, gave dVA/dVth of
+1.815 V/V against 1.967 V/V as built, so the body effect gives 0.15 V/V (8 %) of the stage's gain and
+0.36 V/V of the sensor output (3.52 against 3.88 V/V).
 
 4.3 Follower (ilivet_follower)
 ------------------------------
