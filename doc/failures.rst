@@ -178,3 +178,7 @@ on the first 3 µs of the deck gave 62,015 accepted and 26,370 rejected time poi
 period, with 138 of 190 s spent loading the device models, so the ring's own edges and the model
 evaluation set the time, not the print step. Trapezoidal integration ran the same 3 µs in 128 s
 against 173 s, but it is not used, because of 6.1. The conversion stays the longest run (open).
+
+In a clean-clone CI run, with the 30 mismatch samples of seven points each sharing the 8 cores,
+signoff stopped ``convert`` at tt at its limit of 30 min. ``convert`` and ``read`` now have a limit of
+60 min. Each of them is still over the 15 min that a run may take, and the CI run over 30 min.
