@@ -19,7 +19,7 @@ xload ck4 0 0 vdd vdd ck4_load sky130_fd_sc_hd__inv_1
 set num_threads=1
 option method=gear
 save v(xcore.ckv) i(vsup)
-tran 1n 3.5u
+tran 50p 3.5u 0 50p
 wrdata wake.dat v(xcore.ckv) i(vsup)
 meas tran idle_a avg i(vsup) from=3.3u to=3.5u
 let idle_na = -idle_a * 1e9

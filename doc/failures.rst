@@ -182,3 +182,12 @@ against 173 s, but it is not used, because of 6.1. The conversion stays the long
 In a clean-clone CI run, with the 30 mismatch samples of seven points each sharing the 8 cores,
 signoff stopped ``convert`` at tt at its limit of 30 min. ``convert`` and ``read`` now have a limit of
 60 min. Each of them is still over the 15 min that a run may take, and the CI run over 30 min.
+
+6.4 Wake and start-up faults after the step change and the drawn generator
+--------------------------------------------------------------------------
+
+With the 1 ns print step the wake bench's period-by-period frequency did not settle within 1 % where
+its final value is taken, so ``wake`` and ``idle`` gave no value in the clean-clone CI run. The wake
+deck is back on a forced 50 ps step. In the same run the two start-up faults were not caught, because
+they patch the generator's schematic while the core benches simulated its extracted netlist. The core
+configuration simulates the generator's schematic again until the faults move into the layout script.
