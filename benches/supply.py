@@ -10,7 +10,7 @@ STOP = bench.SETTLE + bench.WINDOW
 
 
 def vco_testbench(cells, vps):
-    """VCO and prescaler alone, PSENSE held vps below VDD through 100 kohm, about the follower's own output resistance."""
+    """Generator, VCO and prescaler, PSENSE held vps below VDD through 100 kohm, about the follower's own output resistance."""
     return f"""* ILIVET VCO at fixed PSENSE
 .include {cells['header']}
 .include {cells['netlist']}
@@ -25,7 +25,8 @@ xenbuf en_logic 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 vps vdd ps_src dc {vps:.6g}
 rps ps_src psense 100k
 cps psense 0 30f
-xvco vdd 0 en psense ckv ilivet_vco
+xbias vdd 0 en vbp vcas ilivet_bias
+xvco vdd 0 en vbp psense ckv ilivet_vco
 xprescaler vdd 0 ckv ck4 ilivet_prescaler
 xload ck4 0 0 vdd vdd ck4_load sky130_fd_sc_hd__inv_1
 """

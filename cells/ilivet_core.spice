@@ -14,7 +14,7 @@ xenbuf EN_LOGIC VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
 xbias      VDD VSS EN VBP VCAS          ilivet_bias
 xsense     VDD VSS EN VBP VCAS VA       ilivet_sense
 xfollower  VDD VSS EN VA PSENSE         ilivet_follower
-xvco       VDD VSS EN PSENSE CKV        ilivet_vco
+xvco       VDD VSS EN VBP PSENSE CKV    ilivet_vco
 xprescaler VDD VSS CKV CK4              ilivet_prescaler
 
 * routing between blocks

@@ -1,88 +1,95 @@
 * ------------------------------------------------------------------------------
-* ilivet_vco.spice   PBias converter and gated current-starved ring
+* ilivet_vco.spice   Converter and current-fed ring with level shifter
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* Starved inverter stage
+* Ring stage
 * ------------------------------------------------------------------------------
-.subckt ilivet_vco_stage VDD VSS IN OUT NBIAS PBIAS
-xsp  HIGH  PBIAS VDD   VDD sky130_fd_pr__pfet_01v8 w=6    l=1   ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as P2, wide for headroom at 1.62 V
-xip  OUT   IN    HIGH  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum switch, load is the ring's speed
-xin  OUT   IN    LOW   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum switch
-xsn  LOW   NBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5  l=1   ad=0.435 as=0.435 pd=3.58  ps=3.58  $ 2 x N3
+* The pfet sits in its own well on VR, so the ring's thresholds never see VDD.
+.subckt ilivet_vco_stage VR VSS IN OUT
+xp   OUT   IN    VR    VR  sky130_fd_pr__pfet_01v8 w=1.4  l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38  $ twice the nfet for equal edges
+xn   OUT   IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=2.18  ps=2.18  $ short, holds VR near 1.05 V at ss 250 MHz
 .ends ilivet_vco_stage
 
 * ------------------------------------------------------------------------------
-* Starved NAND stage, EN pulls the output high unstarved
+* Tap driver
 * ------------------------------------------------------------------------------
-.subckt ilivet_vco_nand VDD VSS IN EN OUT NBIAS PBIAS
-xsp  HIGH  PBIAS VDD   VDD sky130_fd_pr__pfet_01v8 w=6    l=1   ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as in the inverter stage
-xip  OUT   IN    HIGH  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum switch
-xep  OUT   EN    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ stop device, minimum
-xin  OUT   IN    MID   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum switch
-xen  MID   EN    LOW   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ doubled, keeps the series pair near one switch
-xsn  LOW   NBIAS VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5  l=1   ad=0.435 as=0.435 pd=3.58  ps=3.58  $ as in the inverter stage
-.ends ilivet_vco_nand
+.subckt ilivet_vco_driver VR VSS IN OUT
+xp   OUT   IN    VR    VR  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ drives an 8 um shifter gate
+xn   OUT   IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+.ends ilivet_vco_driver
 
 * ------------------------------------------------------------------------------
 * VCO
 * ------------------------------------------------------------------------------
-.subckt ilivet_vco VDD VSS EN PSENSE CKV
+.subckt ilivet_vco VDD VSS EN VBP PSENSE CKV
 
 * enable inverter
-xenp ENB    EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ drives stop and idle gates only
-xenn ENB    EN     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
+xenp ENB    EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xenn ENB    EN     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * converter
-* MP runs near the density of the follower's load so that their VSG track.
-* Its body is its source, which removes the body effect from the few hundred
-* mV that RS gets.
-xrs  VDD    SOURCE VSS    sky130_fd_pr__res_high_po_0p35 l=150                                         $ 150 k, 1.4 uA at VDD-PSENSE 1.2 V
-xmp  CONV   PSENSE SOURCE SOURCE sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8  as=5.8   pd=40.58 ps=40.58 $ 20/1, near PL's density, about 20 fF on PSENSE
-xrf  VDD    CONV   VSS    sky130_fd_pr__res_high_po_0p35 l=1600                                        $ 1.6 M floor, holds f at the low end
-xn1  CONV   CONV   TAIL   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.122 as=0.122 pd=1.42  ps=1.42  $ converter diode, smallest long device
-xn2  PBIAS  CONV   TAIL   VSS sky130_fd_pr__nfet_01v8 w=2.1  l=1   ad=0.609 as=0.609 pd=4.78  ps=4.78  $ 5 x N1
-xtl  TAIL   EN     VSS    VSS sky130_fd_pr__nfet_01v8 w=2    l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ shared by N1 and N2, so its drop keeps their ratio
+* Four degenerated pfet units feed the ring's rail VR directly. Each body is
+* its own source. MP runs about five times PL's density, and the PTAT part of
+* that VSG difference takes current off as the die warms, against the ring
+* and the floor, which both speed up.
+xrsa  VDD    SRCA   VSS    sky130_fd_pr__res_high_po_0p35 l=95            $ 95 k, about 0.16 V at tt 0 mV
+xmpa  VR     PSENSE SRCA   SRCA   sky130_fd_pr__pfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58 $ unit of the first cut's MP
+xrsb  VDD    SRCB   VSS    sky130_fd_pr__res_high_po_0p35 l=95            $ 95 k, about 0.16 V at tt 0 mV
+xmpb  VR     PSENSE SRCB   SRCB   sky130_fd_pr__pfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58 $ unit of the first cut's MP
+xrsc  VDD    SRCC   VSS    sky130_fd_pr__res_high_po_0p35 l=95            $ 95 k, about 0.16 V at tt 0 mV
+xmpc  VR     PSENSE SRCC   SRCC   sky130_fd_pr__pfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58 $ unit of the first cut's MP
+xrsd  VDD    SRCD   VSS    sky130_fd_pr__res_high_po_0p35 l=95            $ 95 k, about 0.16 V at tt 0 mV
+xmpd  VR     PSENSE SRCD   SRCD   sky130_fd_pr__pfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58 $ unit of the first cut's MP
 
-* starve biases
-xp2  PBIAS  PBIAS  VDD    VDD sky130_fd_pr__pfet_01v8 w=6    l=1   ad=1.74  as=1.74  pd=12.58 ps=12.58 $ one stage device, its current settles PBIAS
-xp3  NBIAS  PBIAS  VDD    VDD sky130_fd_pr__pfet_01v8 w=3    l=1   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ half of P2
-xn3  NBIAS  NBIAS  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1   ad=0.218 as=0.218 pd=2.08  ps=2.08  $ half a stage device
+* floor
+* Nine generator units hold the frequency above 100 MHz at fast -30 mV, where
+* the converter carries little. More units raise the drift over temperature,
+* because the generator's current is PTAT.
+xfla  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
+xflb  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
+xflc  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
+xfld  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
+xfle  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
+xflf  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
+xflg  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
+xflh  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
+xfli  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
 
-* idle levels
-* CONV is held at VDD while EN is low, so that on enable N2 starts at full
-* drive and slews PBIAS, and through P3 NBIAS, well past the diode currents.
-xcup CONV   EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1   ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum long
-xpup PBIAS  EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1   ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum long
-xndn NBIAS  ENB    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum long
+* rail
+* EN low empties VR, so the stopped ring and the drivers sit at VSS
+xoff VR     ENB    VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum long
+xdec VSS    VR     VSS    VSS    sky130_fd_pr__nfet_01v8 w=5    l=5    ad=1.45  as=1.45  pd=10.58 ps=10.58 $ 0.2 pF, smooths the stage currents
 
 * ring
-xs0  VDD VSS RING8 EN RING0 NBIAS PBIAS ilivet_vco_nand
-xs1  VDD VSS RING0    RING1 NBIAS PBIAS ilivet_vco_stage
-xs2  VDD VSS RING1    RING2 NBIAS PBIAS ilivet_vco_stage
-xs3  VDD VSS RING2    RING3 NBIAS PBIAS ilivet_vco_stage
-xs4  VDD VSS RING3    RING4 NBIAS PBIAS ilivet_vco_stage
-xs5  VDD VSS RING4    RING5 NBIAS PBIAS ilivet_vco_stage
-xs6  VDD VSS RING5    RING6 NBIAS PBIAS ilivet_vco_stage
-xs7  VDD VSS RING6    RING7 NBIAS PBIAS ilivet_vco_stage
-xs8  VDD VSS RING7    RING8 NBIAS PBIAS ilivet_vco_stage
+xs0  VR VSS RING6 RING0  ilivet_vco_stage
+xs1  VR VSS RING0 RING1  ilivet_vco_stage
+xs2  VR VSS RING1 RING2  ilivet_vco_stage
+xs3  VR VSS RING2 RING3  ilivet_vco_stage
+xs4  VR VSS RING3 RING4  ilivet_vco_stage
+xs5  VR VSS RING4 RING5  ilivet_vco_stage
+xs6  VR VSS RING5 RING6  ilivet_vco_stage
 
-* stop levels
-* With EN low the NAND holds RING0 high and each node below is held at the
-* level that the stopped ring gives it, so no device fights another.
-xf1  RING1  ENB    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, small load on the ring
-xf2  RING2  EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
-xf3  RING3  ENB    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
-xf4  RING4  EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
-xf5  RING5  ENB    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
-xf6  RING6  EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
-xf7  RING7  ENB    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
-xf8  RING8  EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
+* tap drivers
+* Two inverters on VR square one tap and give the shifter both phases, so the
+* ring carries one small load and the shifter's inputs swing the whole of VR.
+xd1  VR VSS RING6 DRIVE  ilivet_vco_driver
+xd2  VR VSS DRIVE DRIVEB ilivet_vco_driver
+
+* level shifter
+* The nfets must overpower the cross-coupled pfets with only VR on their gates
+* (0.7 V at ff, 70 C). EN low holds SHIFTB low, so the pair never floats
+* between the rails while the ring is stopped.
+xla  SHIFT  DRIVEB VSS    VSS    sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ ratio against the pfet at ff
+xlb  SHIFTB DRIVE  VSS    VSS    sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ as xla
+xlc  SHIFT  SHIFTB VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ weak, yet rises in time at ss 250 MHz
+xld  SHIFTB SHIFT  VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ as xlc
+xlk  SHIFTB ENB    VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ idle clamp, minimum
 
 * output buffer
-xb1p TAP    RING8  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ small, slow ring edge draws little
-xb1n TAP    RING8  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
-xb2p CKV    TAP    VDD    VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ x2, drives the prescaler input
-xb2n CKV    TAP    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ x2
+xb1p TAP    SHIFT  VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xb1n TAP    SHIFT  VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xb2p CKV    TAP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ drives the prescaler input
+xb2n CKV    TAP    VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 
 .ends ilivet_vco
