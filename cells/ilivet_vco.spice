@@ -7,17 +7,25 @@
 * ------------------------------------------------------------------------------
 * The pfet sits in its own well on VR, so the ring's thresholds never see VDD.
 .subckt ilivet_vco_stage VR VSS IN OUT
-xp   OUT   IN    VR    VR  sky130_fd_pr__pfet_01v8 w=1.4  l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38  $ twice the nfet for equal edges
-xn   OUT   IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=2.18  ps=2.18  $ short, holds VR near 1.05 V at ss 250 MHz
+xp   OUT   IN    VR    VR  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ twice the nfet for equal edges
+xn   OUT   IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ short, VR stays near 1.06 V at slow +30 mV
 .ends ilivet_vco_stage
 
 * ------------------------------------------------------------------------------
-* Tap driver
+* Shifter driver
 * ------------------------------------------------------------------------------
 .subckt ilivet_vco_driver VR VSS IN OUT
 xp   OUT   IN    VR    VR  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ drives an 8 um shifter gate
 xn   OUT   IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 .ends ilivet_vco_driver
+
+* ------------------------------------------------------------------------------
+* Tap buffer
+* ------------------------------------------------------------------------------
+.subckt ilivet_vco_tap VR VSS IN OUT
+xp   OUT   IN    VR    VR  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ two stage loads on the ring
+xn   OUT   IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+.ends ilivet_vco_tap
 
 * ------------------------------------------------------------------------------
 * VCO
@@ -73,7 +81,7 @@ xs6  VR VSS RING5 RING6  ilivet_vco_stage
 * tap drivers
 * Two inverters on VR square one tap and give the shifter both phases, so the
 * ring carries one small load and the shifter's inputs swing the whole of VR.
-xd1  VR VSS RING6 DRIVE  ilivet_vco_driver
+xd1  VR VSS RING6 DRIVE  ilivet_vco_tap
 xd2  VR VSS DRIVE DRIVEB ilivet_vco_driver
 
 * level shifter

@@ -111,7 +111,7 @@ frequency only through the output resistance of the sources that feed VR. Four c
 a 20/1 pfet with its gate on PSENSE and 95 µm of res_high_po to VDD in its source, give a current
 that follows the follower's through the matched drops of PL and MP. Nine generator units (4/2 on VBP)
 add a floor that holds the frequency above 100 MHz at the fast corner and -30 mV. The seven stages are
-0.7/0.15 nfets and 1.4/0.15 pfets, and the pfets sit in a well on VR. Two inverters on VR square one
+0.5/0.15 nfets and 1.0/0.15 pfets, and the pfets sit in a well on VR. Two inverters on VR square one
 tap, and a cross-coupled level shifter on VDD and two inverters give CKV. While EN is low, VR is
 emptied, PSENSE is at VDD and VBP is off, so nothing draws current, and one shifter node is clamped.
 

@@ -91,25 +91,24 @@ An 8 µm converter pfet ran at about 1.0 V of VSG and would have been off at fas
 to the current density of the follower's load, so their drops track, and its input load is about
 20 fF.
 
-4.5 Ring frequency rises with the supply (open)
------------------------------------------------
+4.5 Ring frequency rises with the supply
+----------------------------------------
 
 With fixed biases the ring's frequency rises about 14 % over 1.62 to 1.98 V at 250 MHz, and the
 floor resistor and the mirrors' output conductance add about 8 %, 21.7 % in all at a fixed VDD -
 PSENSE of 1.2 V against the 3 % target. The pull-up side is barely starved, because the starve pfet
-must be 6 µm wide for headroom at 1.62 V. This is not fixed. A current that grows with the supply,
-subtracted from the converter's, or a current-fed rail for the ring would change the architecture and
-needs a review first.
+must be 6 µm wide for headroom at 1.62 V. The current-fed ring of 4.9 fixed it.
 
-4.6 Slope at slow (open)
-------------------------
+4.6 Slope at slow
+-----------------
 
 At slow the pair's +62 mV corner shift puts VDD - PSENSE at 1.30 to 1.52 V, where the ss ring is near
 its speed limit (about 350 MHz with unlimited current), and the slope falls to about 0.22 to 0.27 %/mV
-against the row's 0.3 %/mV. This is not fixed.
+against the row's 0.3 %/mV. The current-fed ring of 4.9, which has no speed limit of its own below
+the converter's headroom, fixed it.
 
-4.7 Current-fed ring with a falling count, second attempt (open)
------------------------------------------------------------------
+4.7 Current-fed ring with a falling count, second attempt
+---------------------------------------------------------
 
 The second attempt at 4.5 and 4.6 fed the ring as a whole into its own rail VR, with the ring's pfets
 in a well on VR, a level shifter to CKV and a floor of six generator units, and let the count fall
@@ -130,6 +129,49 @@ Building the sensing stage's mirrors from true 4/2 units gave pair A and pair B 
 and NL a lower density, which raised VA by 31 mV at tt. With the first cut's follower this put PSENSE
 at 0.07 V at slow, +30 mV, and the sensitivity fell to 2.50 V/V at slow. NL went back to one 10/2
 device at one unit, which brings VA back to within a few mV of the first cut.
+
+4.9 Current-fed ring with a rising count, third attempt
+-------------------------------------------------------
+
+The third attempt kept the first cut's follower and converter front end and fed the converter's pfet
+units straight into the ring's rail VR, with a floor of generator units beside them, so no mirror sits
+between PSENSE and the ring. The count still rises with threshold, and the slow corner's ring is
+simply given the headroom. On the ``shift`` bench at commit 7a8e807 (schematic chain, extracted
+sensing stage) the slope was 0.96, 0.64 and 0.88 %/mV at tt, slow and fast, and the VCO alone moved
+0.51, 0.29 and 1.00 % over the supply range. It was adopted. The faults met on the way are 4.10 to
+4.13.
+
+4.10 Level shifter held by its own pull-ups
+-------------------------------------------
+
+With 1/0.15 nfets against 0.42/0.15 pfets, and then 3/0.15 against 0.42/0.6, the shifter never
+flipped at tt and fast, because its nfets see only VR (0.69 V at ff, 70 °C) on their gates while
+the cross-coupled pfets see the whole of VDD. SHIFTB fell only to 1.24 V at fast. The nfets are now
+8/0.15 against 0.42/0.3 pfets.
+
+4.11 Slow shifter edge at the slow corner
+-----------------------------------------
+
+With five stages and 0.42/0.5 pull-ups, SHIFT rose only to 1.32 V of 1.62 V before the next falling
+edge at slow, and the ``shift`` bench found no edges. The large shifter nfets also loaded two ring
+taps. Two inverters on VR now square one tap and drive the shifter with both phases, the ring has
+seven stages again and the pull-ups are 0.42/0.3.
+
+4.12 Slow wake from the floor's load on VBP
+-------------------------------------------
+
+Twelve floor units put about 0.8 pF of gate on VBP, and the generator then settled with a slow tail,
+so CKV was still 1.44 % high at 1.0 µs and the ``wake`` bench gave 1.055 µs at slow. The floor is now
+nine units with a smaller ring, and wake is 0.89 µs at slow.
+
+4.13 PTAT floor against the temperature row
+-------------------------------------------
+
+With eight to twelve floor units the VCO's share of temperature drift was 55 to 68 mV, and
+temp_drift reached 27.2 mV at fast, because the floor follows the generator's PTAT current and the
+ring speeds up as VR falls. Four units gave 4.7 mV at fast, but fmin fell to 61 MHz there. Nine units
+with a faster ring gave 11.1 mV at fast and fmin 104 MHz. A floor that is flat over temperature
+would need a second reference and is not built.
 
 5. Conversion logic
 ===================
