@@ -190,4 +190,6 @@ With the 1 ns print step the wake bench's period-by-period frequency did not set
 its final value is taken, so ``wake`` and ``idle`` gave no value in the clean-clone CI run. The wake
 deck is back on a forced 50 ps step. In the same run the two start-up faults were not caught, because
 they patch the generator's schematic while the core benches simulated its extracted netlist. The core
-configuration simulates the generator's schematic again until the faults move into the layout script.
+configuration simulated the generator's schematic again until the faults moved into the layout script.
+Both faults now put a drain of the start-up branch on a stray net in the generator's layout table, and
+the core configuration simulates the extracted generator.
