@@ -405,6 +405,11 @@ the ``signoff run`` of each configuration, and the table below gives their figur
      - 138.1
      - dVA/dVth 1.94 to 1.97 V/V
 
+The generator's wiring slows its start. At tt the ``startup`` bench's worst case, EN rising after the
+supply, settles in 0.864 µs with the generator and the sensing stage extracted, against 0.480 µs with
+both as schematics. The ``wake`` bench, with both blocks extracted, settles in 0.682 µs at tt,
+0.780 µs at slow and 0.600 µs at fast. These figures come from ``signoff sim`` at commit 12b7e1a.
+
 .. image:: layout_ilivet_sense.png
    :width: 60 %
 
@@ -492,3 +497,40 @@ project's own rows, and ``signoff run`` judges them at tt, slow (ss, 1.62 V, 0 �
 
 The noise of the clocked circuit is not yet estimated. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the estimate will come from ``.noise``.
+
+7.1 Start-up faults
+-------------------
+
+The two planted start-up faults are slips in the generator's layout table, so they reach the
+extracted netlist that every core bench simulates. In ``startup_open`` the kick device's drain is drawn
+on a net of its own instead of VBP. In ``kick_held`` the four detector drains are drawn on a net of
+their own instead of KICK. The next table gives the ``startup`` figure of a clean copy and of each
+patched copy at commit 12b7e1a, from ``signoff sim`` after ``make layout``, with the generator and the
+sensing stage extracted. A case that does not start as designed is given the rest of the run after
+its supply or EN is final, 109 µs at most.
+
+.. list-table:: Start-up bench with and without the faults
+   :header-rows: 1
+   :widths: 16 10 10 10 54
+
+   * - Copy
+     - tt (µs)
+     - slow (µs)
+     - fast (µs)
+     - Cases that start
+   * - clean
+     - 0.864
+     - 1.141
+     - 0.692
+     - All three, with KICK at 10 to 24 mV and 43 to 56 mV across RS
+   * - startup_open
+     - 109
+     - 109
+     - 109
+     - The supply ramps of 1 µs, and of 100 µs at tt and fast. With EN rising after the supply the
+       generator stays at zero current at every corner
+   * - kick_held
+     - 109
+     - 109
+     - 109
+     - None. KICK stays at VDD and the generator and sensing stage draw 66 µA at tt
