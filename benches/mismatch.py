@@ -12,6 +12,17 @@ SHIFT_MV = 30
 BLOCKS = [("bias", "ilivet_bias", ["xcore", "xbias"]), ("sense", "ilivet_sense", ["xcore", "xsense"]),
           ("follower", "ilivet_follower", ["xcore", "xfollower"]), ("vco", "ilivet_vco", ["xcore", "xvco"])]
 
+# The blocks ahead of the VCO reach the frequency only through PSENSE, a DC
+# level, so their shares come from operating points and skip the ring's transient.
+LEVEL_BLOCKS = ["bias", "sense", "follower"]
+LEVEL_NODE = "v(xcore.psense)"
+
+# An operating point that strays this far from the transient's PSENSE, or a share
+# beyond this many shift steps, is not the started state (for example a generator
+# left at zero current).
+LEVEL_AGREEMENT_V = 0.005
+LEVEL_STEPS = 2
+
 
 def block_devices(netlist_text, pair_devices):
     """Every MOS device of each block, the pair left out."""
@@ -23,6 +34,35 @@ def block_devices(netlist_text, pair_devices):
 def hold(devices, source):
     """Control lines that set each device's delvto to the value saved under source."""
     return [f"alter @{device}[delvto] = {source}{number}" for number, device in devices]
+
+
+def enable_lines(vdd, held):
+    """EN held high for an operating point, or back to its step at ENABLE_AT for a transient."""
+    if held:
+        return [f"alter @ven[pulse] = [ {vdd:g} {vdd:g} 0 1e-10 1e-10 1 2 ]"]
+    return [f"alter @ven[pulse] = [ 0 {vdd:g} {bench.ENABLE_AT:g} 1e-10 1e-10 1 2 ]"]
+
+
+def level_lines(name):
+    return ["op", f"let level_{name} = {LEVEL_NODE}", f"print level_{name}"]
+
+
+def level_reading(level, nominal, shifted, shift_mv=SHIFT_MV):
+    """PSENSE referred to threshold through the nominal dPSENSE/dVth, in mV."""
+    if shifted == nominal:
+        raise measure.MeasureError("the shifted operating point gives the nominal PSENSE, no slope")
+    steps = (level - nominal) / (shifted - nominal)
+    if abs(steps) > LEVEL_STEPS:
+        raise measure.MeasureError(f"PSENSE at {level:.4f} V is {steps:.3g} shift steps from nominal")
+    return steps * shift_mv
+
+
+def check_levels(operating, transient):
+    """Each operating point's PSENSE must agree with the transient's mean at the same point."""
+    for name in operating:
+        if abs(operating[name] - transient[name]) > LEVEL_AGREEMENT_V:
+            raise measure.MeasureError(f"the {name} operating point puts PSENSE at {operating[name]:.4f} V, "
+                                       f"the transient at {transient[name]:.4f} V")
 
 
 def main():
@@ -38,6 +78,7 @@ def main():
         for device in devices:
             owner[device] = name
     stop = bench.SETTLE + bench.WINDOW
+    vdd = cells["vdd"]
 
     # without mismatch: reference, slope and each device's nominal delvto
     control = [".control", "set num_threads=1", "option method=gear", "alterparam MC_MM_SWITCH=0", "reset"]
@@ -46,34 +87,52 @@ def main():
     lines, names = bench.point_lines(0, stop)
     control += lines + bench.shift_lines(pair, SHIFT_MV) + bench.point_lines(1, stop)[0]
 
+    # same two points as operating points, for PSENSE's own slope
+    control += enable_lines(vdd, True) + level_lines("shifted") + bench.shift_lines(pair, 0)
+    control += level_lines("nominal") + enable_lines(vdd, False)
+
     # mismatch on, kept across reset; the pair goes back to its drawn threshold
     control += ["alterparam MC_MM_SWITCH=1", "reset"] + bench.shift_lines(pair, 0)
     # vectors made after a transient live in its plot, so keep the draw with the constants
     control += ["setplot const"] + [f"let drawn{number} = @{device}[delvto]" for number, device in numbered]
     control += bench.point_lines(2, stop)[0]
 
-    # one block at a time with its draw, the others at their nominal delvto
-    for index, (name, _, _) in enumerate(BLOCKS):
+    # the VCO with its own draw, the others at their nominal delvto
+    def alone(name):
         mine = [(number, device) for number, device in numbered if owner[device] == name]
         others = [(number, device) for number, device in numbered if owner[device] != name]
-        control += hold(others, "nominal") + hold(mine, "drawn") + bench.point_lines(3 + index, stop)[0]
+        return hold(others, "nominal") + hold(mine, "drawn")
+
+    control += alone("vco") + bench.point_lines(3, stop)[0]
+
+    # blocks ahead of PSENSE, one at a time
+    control += enable_lines(vdd, True)
+    for name in LEVEL_BLOCKS:
+        control += alone(name) + level_lines(name)
     control += [".endc", ".end"]
 
-    deck = bench.core_testbench(cells["vdd"], cells) + "\n".join(control) + "\n"
+    deck = bench.core_testbench(vdd, cells) + "\n".join(control) + "\n"
     log = bench.run_deck(deck, "mismatch", cells["dir"])
     measure.printed_values(log, [f"base{index}" for index in range(len(pair))])
-    points = [bench.read_point(cells["dir"], index, names, cells["vdd"], stop) for index in range(3 + len(BLOCKS))]
-    nominal, shifted, sample = points[:3]
+    levels = measure.printed_values(log, [f"level_{name}" for name in ["nominal", "shifted"] + LEVEL_BLOCKS])
+    levels = {name[len("level_"):]: value for name, value in levels.items()}
+    points = [bench.read_point(cells["dir"], index, names, vdd, stop) for index in range(4)]
+    nominal, shifted, sample, vco = points
+    check_levels({"nominal": levels["nominal"], "shifted": levels["shifted"]},
+                 {"nominal": nominal["psense"], "shifted": shifted["psense"]})
 
     # signed slope, so a reading keeps its sign whichever way f moves with threshold
     slope = (shifted["f"] / nominal["f"] - 1) * 100 / SHIFT_MV
     if slope == 0:
         raise bench.BenchError("the +30 mV point gives the nominal frequency, no slope")
     bench.figure("reading_mv", (sample["f"] / nominal["f"] - 1) * 100 / slope)
-    for (name, _, _), point in zip(BLOCKS, points[3:]):
-        bench.figure(f"{name}_reading_mv", (point["f"] / nominal["f"] - 1) * 100 / slope)
+    for name in LEVEL_BLOCKS:
+        bench.figure(f"{name}_reading_mv", level_reading(levels[name], levels["nominal"], levels["shifted"]))
+    bench.figure("vco_reading_mv", (vco["f"] / nominal["f"] - 1) * 100 / slope)
     bench.figure("f_nominal_mhz", nominal["f"] / 1e6)
     bench.figure("f_sample_mhz", sample["f"] / 1e6)
+    bench.figure("psense_nominal_v", levels["nominal"])
+    bench.figure("psense_step_mv", (levels["shifted"] - levels["nominal"]) * 1e3)
 
 
 if __name__ == "__main__":
