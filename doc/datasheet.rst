@@ -419,12 +419,70 @@ both as schematics. The ``wake`` bench, with both blocks extracted, settles in 0
 5.3 Mismatch shares
 -------------------
 
-The ``mismatch`` bench reads each block's share with that block's own draw and every other MOS device
-at its nominal delvto. The resistors keep their draw in every share point, so each share holds the
-resistors' mismatch too. A run of two samples at tt, before the sign-off run, gave σ of 3.4 mV for the
-generator, 4.8 mV for the sensing stage without the pair, 8.1 mV for the follower and 7.1 mV for the
-VCO, against 13.2 mV for every device together. The follower's fold mirrors and the VCO's converter
-diode dominate, as in the review of the first cut.
+The ``mismatch`` bench draws one sample a run, with the pair set back to its drawn threshold. The
+reading and the VCO's share come from CKV in transients and are referred to threshold through the 0 to
++30 mV secant of the same run's nominal transients. The generator, the sensing stage and the follower
+reach the VCO only through PSENSE, so each of their shares is PSENSE at an operating point with that
+block's own draw and every other MOS device at its nominal delvto. It is referred to threshold through
+dPSENSE/dVth from operating points at 0 and +30 mV. The run fails if those two operating points put
+PSENSE more than 5 mV from the mean of the matching transients, or if a share lies beyond 60 mV. The
+resistors keep their draw in every share point, so each share holds the resistors' mismatch too.
+
+The next table compares the bench at commit 12b7e1a, where every share came from a transient, with
+the bench at commit eda5730, on the same 4 seeds at tt. Each column is one ``signoff sim`` run with
+``--samples 4``, the generator and sensing stage extracted and the other blocks as schematics. The
+50 ps columns are reference runs on a scratch copy whose core benches had their step limit lowered
+from 200 ps to 50 ps. CPU time is the run's user time over its samples, on a machine shared with other
+simulations.
+
+.. list-table:: Mismatch figures before and after the operating-point shares, σ of 4 samples
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - 12b7e1a, 200 ps
+     - eda5730, 200 ps
+     - 12b7e1a, 50 ps
+     - eda5730, 50 ps
+   * - Reading (mV)
+     - 20.47
+     - 20.47
+     - 15.72
+     - 15.72
+   * - Generator (mV)
+     - 2.40
+     - 1.49
+     - 1.52
+     - 1.49
+   * - Sensing stage without the pair (mV)
+     - 4.17
+     - 2.27
+     - 2.54
+     - 2.27
+   * - Follower (mV)
+     - 7.20
+     - 4.26
+     - 4.63
+     - 4.26
+   * - VCO (mV)
+     - 15.27
+     - 15.27
+     - 10.54
+     - 10.54
+   * - CPU time a sample (s)
+     - 121
+     - 71
+     - 287
+     - 173
+
+At 50 ps the operating-point shares are 2 % (generator), 11 % (sensing stage) and 8 % (follower) below
+the transient ones, and each sample agrees within 0.43 mV. Most of the gap is the bend of the frequency
+against threshold at tt. The slope at 0 mV, from ±5 mV at 50 ps (design failures, section 6.5), is 1.06
+times the 0 to +30 mV secant, and a transient share carries that ratio while a PSENSE share does not. At
+200 ps the transient shares are 1.6 to 1.9 times the operating-point ones, because the ring's frequency
+error at that step limit enters every frequency difference (design failures, section 6.5). The operating
+points have no time step. The reading and the VCO's share are still taken at 200 ps and carry that
+error. The VCO and the follower dominate the spread.
 
 6. Changes from the published design
 ====================================
@@ -491,7 +549,8 @@ project's own rows, and ``signoff run`` judges them at tt, slow (ss, 1.62 V, 0 �
      - As convert, at -30 and +30 mV, tt only
    * - mismatch
      - Core with 30 fixed-seed samples at tt, the pair set back to its drawn threshold. Each block's
-       share is read with its own draw and every other device at its nominal delvto
+       share is read with its own draw and every other device at its nominal delvto, from CKV for
+       the VCO and from PSENSE at operating points for the blocks ahead of it
    * - logic
      - Reset test and self-checking bench of the logic in Icarus
 

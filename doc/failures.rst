@@ -193,3 +193,48 @@ they patch the generator's schematic while the core benches simulated its extrac
 configuration simulated the generator's schematic again until the faults moved into the layout script.
 Both faults now put a drain of the start-up branch on a stray net in the generator's layout table, and
 the core configuration simulates the extracted generator.
+
+6.5 Ring frequency error of the 200 ps step limit (open)
+--------------------------------------------------------
+
+The core benches limit the transient step to 200 ps (section 6.3). Runs of the core testbench on the
+header and netlists that signoff wrote for sample 2 of the ``mismatch`` bench at tt (commit 12b7e1a,
+generator and sensing stage extracted, mismatch switched off) gave CKV in the 1.0 to 1.5 µs window as in
+the next table. The runs were made outside signoff with its own ngspice settings.
+
+.. list-table:: CKV against the step limit, tt
+   :header-rows: 1
+
+   * - Step limit
+     - f at 0 mV (MHz)
+     - f at +30 mV (MHz)
+     - 0 to +30 mV secant (%/mV)
+     - Time a transient (s)
+   * - 200 ps
+     - 235.70
+     - 265.65
+     - 0.424
+     - 17
+   * - 100 ps
+     - 231.60
+     - 269.00
+     - 0.538
+     - 25
+   * - 50 ps
+     - 231.79
+     - 270.23
+     - 0.553
+     - 40
+   * - 25 ps
+     - 232.03
+     - 270.70
+     - 0.556
+     -
+
+At 200 ps the frequency is 1.6 % high at 0 mV and 1.9 % low at +30 mV, and it wanders by about 1 %
+between quarters of the window, while PSENSE is the same to 0.01 mV at every step limit. The secant
+reads 24 % low, and every frequency-based reading carries errors of a few mV. At 50 ps the window is
+steady to 0.05 % and within 0.5 % of the 25 ps run, and gives 224.93 MHz at -5 mV and 238.55 MHz at +5
+mV. The step limit is shared by ``shift``, ``temp``, ``supply`` and ``mismatch`` and is still 200 ps. A
+limit of 50 ps would cost about 2.3 times the transient time, and 100 ps about 1.5 times with the secant
+3 % low.
