@@ -236,8 +236,8 @@ configuration simulated the generator's schematic again until the faults moved i
 Both faults now put a drain of the start-up branch on a stray net in the generator's layout table, and
 the core configuration simulates the extracted generator.
 
-6.5 Ring frequency error of the 200 ps step limit (open)
---------------------------------------------------------
+6.5 Ring frequency error of the 200 ps step limit
+-------------------------------------------------
 
 The core benches limit the transient step to 200 ps (section 6.3). Runs of the core testbench on the
 header and netlists that signoff wrote for sample 2 of the ``mismatch`` bench at tt (commit 12b7e1a,
@@ -280,3 +280,10 @@ steady to 0.05 % and within 0.5 % of the 25 ps run, and gives 224.93 MHz at -5 m
 mV. The step limit is shared by ``shift``, ``temp``, ``supply`` and ``mismatch`` and is still 200 ps. A
 limit of 50 ps would cost about 2.3 times the transient time, and 100 ps about 1.5 times with the secant
 3 % low.
+
+The error belonged to the starved ring's slow, rail-to-rail edges. With the current-fed ring of 4.9
+(commit 7a8e807 and after), ``shift`` at tt gave 144.02, 196.38 and 255.50 MHz at -30, 0 and +30 mV
+with the 200 ps limit, 146.05, 199.13 and 258.98 MHz with 100 ps and 146.41, 200.36 and 261.26 MHz
+with 50 ps. The 200 ps limit now reads every frequency about 2 % low, by the same fraction at each
+shift, and the slope 0.946 against 0.955 %/mV. The benches keep 200 ps, and every frequency row keeps
+more than 2 % of margin.
