@@ -173,6 +173,20 @@ ring speeds up as VR falls. Four units gave 4.7 mV at fast, but fmin fell to 61 
 with a faster ring gave 11.1 mV at fast and fmin 104 MHz. A floor that is flat over temperature
 would need a second reference and is not built.
 
+4.14 Long-channel ring lost the slow corner
+-------------------------------------------
+
+The specification makes every transistor but the pair long-channel, and the ring, its drivers and
+the shifter of 4.9 use L = 0.15 µm. A version with every VCO device at L = 0.3 µm (seven 1/0.3 and
+2/0.3 stages, shifter nfets on two ring taps, 0.42/1 pull-ups, converter units of 10/1 with their
+bodies on VDD, thirteen floor units) met the ``shift`` rows at tt and fast, but at slow the ring needs
+VR near 1.2 V, so the converter had 18 mV of saturation margin at +30 mV. With the first cut's
+follower the shifter's pull-ups could not rise in time above about 210 MHz, CKV fell to 165 MHz at
++30 mV and the slope to 0.03 %/mV, and wake took 1.11 µs at slow because thirteen floor units load
+VBP. Drivers on VR to speed the shifter took more charge per period than the rail's few µA could give
+(DRIVE reached 0.39 V at fast). The L = 0.15 µm ring of 4.9 stays, and the device-length rule is
+listed as open.
+
 5. Conversion logic
 ===================
 
