@@ -38,31 +38,28 @@ xenn ENB    EN     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=
 
 * converter
 * Four degenerated pfet units feed the ring's rail VR directly. Each body is
-* its own source. MP runs about five times PL's density, and the PTAT part of
+* its own source. MP runs at several times PL's density, and the PTAT part of
 * that VSG difference takes current off as the die warms, against the ring
 * and the floor, which both speed up.
-xrsa  VDD    SRCA   VSS    sky130_fd_pr__res_high_po_0p35 l=95            $ 95 k, about 0.16 V at tt 0 mV
-xmpa  VR     PSENSE SRCA   SRCA   sky130_fd_pr__pfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58 $ unit of the first cut's MP
-xrsb  VDD    SRCB   VSS    sky130_fd_pr__res_high_po_0p35 l=95            $ 95 k, about 0.16 V at tt 0 mV
-xmpb  VR     PSENSE SRCB   SRCB   sky130_fd_pr__pfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58 $ unit of the first cut's MP
-xrsc  VDD    SRCC   VSS    sky130_fd_pr__res_high_po_0p35 l=95            $ 95 k, about 0.16 V at tt 0 mV
-xmpc  VR     PSENSE SRCC   SRCC   sky130_fd_pr__pfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58 $ unit of the first cut's MP
-xrsd  VDD    SRCD   VSS    sky130_fd_pr__res_high_po_0p35 l=95            $ 95 k, about 0.16 V at tt 0 mV
-xmpd  VR     PSENSE SRCD   SRCD   sky130_fd_pr__pfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58 $ unit of the first cut's MP
+xrsa  VDD    SRCA   VSS    sky130_fd_pr__res_high_po_0p35 l=80            $ 80 k
+xmpa  VR     PSENSE SRCA   SRCA   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ small gate, PSENSE settles in the wake time
+xrsb  VDD    SRCB   VSS    sky130_fd_pr__res_high_po_0p35 l=80            $ 80 k
+xmpb  VR     PSENSE SRCB   SRCB   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ small gate, PSENSE settles in the wake time
+xrsc  VDD    SRCC   VSS    sky130_fd_pr__res_high_po_0p35 l=80            $ 80 k
+xmpc  VR     PSENSE SRCC   SRCC   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ small gate, PSENSE settles in the wake time
+xrsd  VDD    SRCD   VSS    sky130_fd_pr__res_high_po_0p35 l=80            $ 80 k
+xmpd  VR     PSENSE SRCD   SRCD   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ small gate, PSENSE settles in the wake time
 
 * floor
-* Nine generator units hold the frequency above 100 MHz at fast -30 mV, where
-* the converter carries little. More units raise the drift over temperature,
-* because the generator's current is PTAT.
-xfla  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
-xflb  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
-xflc  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
-xfld  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
-xfle  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
-xflf  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
-xflg  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
-xflh  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
-xfli  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ generator unit
+* Five 2/1 pfets on VBP hold the frequency above 100 MHz at fast -30 mV, where
+* the converter carries little. Each carries about two generator units' current
+* on a quarter of a unit's gate, to keep VBP's load small for the wake time.
+* More floor raises the drift over temperature, because it is PTAT.
+xfla  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xflb  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xflc  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xfld  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xfle  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
 
 * rail
 * EN low empties VR, so the stopped ring and the drivers sit at VSS

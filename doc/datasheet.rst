@@ -108,9 +108,10 @@ pfet diode PL (200/1) in series with 115 µm of res_high_po. A resistor ratio se
 The ring is fed as a whole with one current into its own rail VR, and its speed is set by that current
 and by VR, which the ring sets for itself. VDD never reaches the ring, so the supply moves the
 frequency only through the output resistance of the sources that feed VR. Four converter units, each
-a 20/1 pfet with its gate on PSENSE and 95 µm of res_high_po to VDD in its source, give a current
-that follows the follower's through the matched drops of PL and MP. Nine generator units (4/2 on VBP)
-add a floor that holds the frequency above 100 MHz at the fast corner and -30 mV. The seven stages are
+a 10/1 pfet with its gate on PSENSE and 80 µm of res_high_po to VDD in its source, give a current
+that follows the follower's through the tracking drops of PL and MP. Five 2/1 pfets on VBP add a
+floor that holds the frequency above 100 MHz at the fast corner and -30 mV. They are a bias, not a
+ratio, and their small gates keep VBP's load low for the wake time. The seven stages are
 0.5/0.15 nfets and 1.0/0.15 pfets, and the pfets sit in a well on VR. Two inverters on VR square one
 tap, and a cross-coupled level shifter on VDD and two inverters give CKV. While EN is low, VR is
 emptied, PSENSE is at VDD and VBP is off, so nothing draws current, and one shifter node is clamped.
@@ -119,9 +120,9 @@ The frequency rises with the pair's threshold. Because the converter's current i
 of the follower's, the count per mV follows the follower's relative slope, and the floor lowers it.
 
 Temperature is compensated by design in this block. At fixed converter current the ring speeds up as
-VR falls with temperature, and the floor rises with the generator's PTAT current. MP runs at about
-five times the density of PL, so the VSG difference between them is PTAT and takes current off the
-converter as the die warms. The floor is kept to nine units because each unit adds PTAT drift.
+VR falls with temperature, and the floor rises with the generator's PTAT current. MP runs at several
+times the density of PL, so the VSG difference between them is PTAT and takes current off the
+converter as the die warms. The floor is kept small because it adds PTAT drift.
 
 4.5 Prescaler (ilivet_prescaler)
 --------------------------------
@@ -544,7 +545,7 @@ carried from 45 nm SOI to SKY130 bulk. The next table gives each change and its 
    * - Ring fed as a whole into its own rail instead of a current-starved ring on VDD
      - A starved ring's period is C·VDD/I, so the first cut's frequency moved 21 % over the supply
        range and the reading 43 to 171 mV. A current-fed ring sets its own rail, and its frequency
-       moved under 1.3 % over the supply range at a fixed converter input
+       moved 0.2 to 1.7 % over the supply range at a fixed converter input
    * - Pair body on the substrate
      - There is no floating SOI body. Pair A's source is on VSS, but pair B's source S1 sits 63 to
        171 mV above it over corners and ±30 mV, so pair B reads its threshold with that much body bias

@@ -187,6 +187,18 @@ VBP. Drivers on VR to speed the shifter took more charge per period than the rai
 (DRIVE reached 0.39 V at fast). The L = 0.15 µm ring of 4.9 stays, and the device-length rule is
 listed as open.
 
+4.15 Wake over 1 µs with the extracted generator
+------------------------------------------------
+
+The clean-clone CI run of commit a080583, the first with the extracted generator and the current-fed
+ring together, gave wake 1.04 to 1.36 µs against 1 µs, where the same VCO had given 0.83, 0.89 and
+0.66 µs with the generator's schematic. The extracted generator lets its kick go about 0.4 µs after
+EN at slow, and nine 4/2 floor units on VBP turned the kick's undershoot of VBP into a frequency
+overshoot of 90 %. Five 2/1 floor pfets (a seventh of the gate area) gave 0.89, 1.07 and 0.70 µs,
+and converter units of 10/1 instead of 20/1 gave 1.075 µs at slow, so the load on PSENSE is not what
+is left. Most of the remaining time at slow is the generator's own start. This is not fixed, and the
+row is listed.
+
 5. Conversion logic
 ===================
 

@@ -2,7 +2,7 @@
 
 ILIVET is a local NMOS threshold monitor for the core domains of a processor SoC, built at transistor
 level on SKY130. A constant current through one minimum-length nfet_01v8 pair turns the pair's threshold
-into a voltage, a degenerated follower amplifies it, and a current-starved ring turns it into a
+into a voltage, a degenerated follower amplifies it, and a ring fed with one current into its own rail turns it into a
 frequency. A divide-by-4 prescaler clocks a 12-bit counter for a 20 µs window, so a controller can poll
 many sites each millisecond. The monitor runs from 1.62 to 1.98 V and from 0 to 70 °C, and its count
 rises with the pair's threshold.
