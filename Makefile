@@ -4,7 +4,7 @@
 SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff pytest convert pending clean
+.PHONY: all build test signoff pytest convert curves pending clean
 
 all: build
 
@@ -33,6 +33,11 @@ pytest: build
 
 convert: build
 	@signoff sim signoff/ilivet.toml convert --corner tt | grep -E '^convert tt|count'
+
+# datasheet curves, outside CI
+curves: build
+	signoff sim signoff/curves/ilivet_curves.toml vco_curve shift --corner tt,slow,fast -j 6 --out build/curves
+	python3 doc/plot_vco_curve.py build/curves doc/vco_transfer.png
 
 pending:
 	@echo "== signoff/pending"

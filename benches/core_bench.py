@@ -13,15 +13,19 @@ ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "cells" / "ilivet_core.spice"
 SENSE_PATH = ["xcore", "xsense"]
 
-SETTLE = 1.0e-6
+# These benches judge steady figures, so each transient starts from the
+# operating point with EN already high and RING0 held low during that point
+# only. The ring then starts at once and every level is settled within 0.3 us.
+# The start from EN belongs to the wake and startup benches.
+SETTLE = 0.3e-6
 WINDOW = 0.5e-6
-ENABLE_AT = 20e-9
-# Print step only. ngspice caps its step at the print step, so a fine one would
-# force every point; at 1 ns the step follows its truncation error, about
-# 130 ps on average in the ring, with CKV within 0.1 % of a forced 50 ps run.
+RING_START = ".ic v(xcore.xvco.ring0)=0"
+
+# Print step only. Trapezoidal integration with trtol = 1 keeps CKV within 0.2 %
+# and the supply current within 0.3 % of a run at reltol = 1e-4, where Gear with
+# the default trtol and a 200 ps step limit read the ring 2 % slow.
 STEP = 1e-9
-# step limit, a twentieth of the shortest ring period expected
-TMAX = 200e-12
+OPTIONS = "option method=trap klu reltol=2e-3 trtol=1"
 
 # Kit noise and unparsed lines that make a run worthless
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -59,7 +63,7 @@ def pair(netlist_path):
 # Deck
 # ------------------------------------------------------------------------------
 def core_testbench(vdd, cells, extra=""):
-    """Core on a supply with 1 ohm of source resistance, enabled through its logic-side buffer at ENABLE_AT."""
+    """Core on a supply with 1 ohm of source resistance, enabled through its logic-side buffer."""
     return f"""* ILIVET core testbench
 .include {cells['header']}
 .include {cells['netlist']}
@@ -69,8 +73,9 @@ def core_testbench(vdd, cells, extra=""):
 vsup vsup 0 dc {vdd}
 rsup vsup vdd 1
 cdec vdd 0 20p
-ven en_src 0 pulse(0 {vdd} {ENABLE_AT} 100p 100p 1 2)
+ven en_src 0 dc {vdd}
 ren en_src en_logic 50
+{RING_START}
 
 * core, loaded by the counter's clock input
 xcore vdd 0 en_logic ck4 ilivet_core
@@ -79,8 +84,12 @@ xload ck4 0 0 vdd vdd ck4_load sky130_fd_sc_hd__inv_1
 """
 
 
+def enable_held(vdd, source="ven"):
+    return f"alter {source} dc = {vdd:g}"
+
+
 def transient(stop, save):
-    lines = [f"save {' '.join(save)}", f"tran {STEP:g} {stop:g} 0 {TMAX:g}"]
+    lines = [f"save {' '.join(save)}", f"tran {STEP:g} {stop:g}"]
     return lines
 
 
@@ -246,13 +255,13 @@ def run_points(cells, points, name, stop=None, probes=False):
     netlist_text = Path(cells["netlist"]).read_text()
     ratio_groups, margin = probe_devices(netlist_text) if probes else ([], [])
     probe_names = None
-    control = [".control", "set num_threads=1", "option method=gear"] + read_base(devices)
+    control = [".control", "set num_threads=1", OPTIONS] + read_base(devices)
     names = None
     for index, point in enumerate(points):
         if point.get("temp") is not None:
             control.append(f"option temp={point['temp']:g}")
         vdd = point.get("vdd", cells["vdd"])
-        control += [f"alter vsup dc = {vdd:g}", f"alter @ven[pulse] = [ 0 {vdd:g} {ENABLE_AT:g} 1e-10 1e-10 1 2 ]"]
+        control += [f"alter vsup dc = {vdd:g}", enable_held(vdd)]
         control += shift_lines(devices, point.get("shift", 0))
         lines, names = point_lines(index, stop)
         if probes:

@@ -36,13 +36,6 @@ def hold(devices, source):
     return [f"alter @{device}[delvto] = {source}{number}" for number, device in devices]
 
 
-def enable_lines(vdd, held):
-    """EN held high for an operating point, or back to its step at ENABLE_AT for a transient."""
-    if held:
-        return [f"alter @ven[pulse] = [ {vdd:g} {vdd:g} 0 1e-10 1e-10 1 2 ]"]
-    return [f"alter @ven[pulse] = [ 0 {vdd:g} {bench.ENABLE_AT:g} 1e-10 1e-10 1 2 ]"]
-
-
 def level_lines(name):
     return ["op", f"let level_{name} = {LEVEL_NODE}", f"print level_{name}"]
 
@@ -81,18 +74,19 @@ def main():
     vdd = cells["vdd"]
 
     # without mismatch: reference, slope and each device's nominal delvto
-    control = [".control", "set num_threads=1", "option method=gear", "alterparam MC_MM_SWITCH=0", "reset"]
+    # reset undoes every alter and option, so both are set again after each one
+    control = [".control", "set num_threads=1", "alterparam MC_MM_SWITCH=0", "reset", bench.OPTIONS, bench.enable_held(vdd)]
     control += bench.read_base(pair)
     control += [f"let nominal{number} = @{device}[delvto]" for number, device in numbered]
     lines, names = bench.point_lines(0, stop)
     control += lines + bench.shift_lines(pair, SHIFT_MV) + bench.point_lines(1, stop)[0]
 
     # same two points as operating points, for PSENSE's own slope
-    control += enable_lines(vdd, True) + level_lines("shifted") + bench.shift_lines(pair, 0)
-    control += level_lines("nominal") + enable_lines(vdd, False)
+    control += level_lines("shifted") + bench.shift_lines(pair, 0)
+    control += level_lines("nominal")
 
     # mismatch on, kept across reset; the pair goes back to its drawn threshold
-    control += ["alterparam MC_MM_SWITCH=1", "reset"] + bench.shift_lines(pair, 0)
+    control += ["alterparam MC_MM_SWITCH=1", "reset", bench.OPTIONS, bench.enable_held(vdd)] + bench.shift_lines(pair, 0)
     # vectors made after a transient live in its plot, so keep the draw with the constants
     control += ["setplot const"] + [f"let drawn{number} = @{device}[delvto]" for number, device in numbered]
     control += bench.point_lines(2, stop)[0]
@@ -106,7 +100,6 @@ def main():
     control += alone("vco") + bench.point_lines(3, stop)[0]
 
     # blocks ahead of PSENSE, one at a time
-    control += enable_lines(vdd, True)
     for name in LEVEL_BLOCKS:
         control += alone(name) + level_lines(name)
     control += [".endc", ".end"]

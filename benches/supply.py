@@ -18,8 +18,9 @@ def vco_testbench(cells, vps):
 vsup vsup 0 dc {cells['vdd']}
 rsup vsup vdd 1
 cdec vdd 0 20p
-ven en_src 0 pulse(0 {cells['vdd']} {bench.ENABLE_AT} 100p 100p 1 2)
+ven en_src 0 dc {cells['vdd']}
 ren en_src en_logic 50
+.ic v(xvco.ring0)=0
 xenbuf en_logic 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 vps vdd ps_src dc {vps:.6g}
@@ -33,9 +34,9 @@ xload ck4 0 0 vdd vdd ck4_load sky130_fd_sc_hd__inv_1
 
 
 def vco_alone(cells, vps):
-    control = [".control", "set num_threads=1", "option method=gear"]
+    control = [".control", "set num_threads=1", bench.OPTIONS]
     for index, vdd in enumerate(SUPPLIES_V):
-        control += [f"alter vsup dc = {vdd:g}", f"alter @ven[pulse] = [ 0 {vdd:g} {bench.ENABLE_AT:g} 1e-10 1e-10 1 2 ]"]
+        control += [f"alter vsup dc = {vdd:g}", bench.enable_held(vdd)]
         control += bench.transient(STOP, ["v(ckv)"]) + [f"wrdata vco{index}.dat v(ckv)"]
     control += [".endc", ".end"]
     bench.run_deck(vco_testbench(cells, vps) + "\n".join(control) + "\n", "supply_vco", cells["dir"])

@@ -313,3 +313,69 @@ with the 200 ps limit, 146.05, 199.13 and 258.98 MHz with 100 ps and 146.41, 200
 with 50 ps. The 200 ps limit now reads every frequency about 2 % low, by the same fraction at each
 shift, and the slope 0.946 against 0.955 %/mV. The benches keep 200 ps, and every frequency row keeps
 more than 2 % of margin.
+
+6.6 Gear integration read the ring slow, and the conversions ran over 15 min
+----------------------------------------------------------------------------
+
+The 2 % of section 6.5 came from the integration, not from the step limit alone. Gear's damping
+and ngspice's default truncation tolerance (trtol = 7) let the step grow across the ring's edges.
+The conversion deck, whose logic bridges make ngspice force trtol = 1, still read 0.65 % slow under
+Gear and took 986 s at tt. Runs of the first 3.5 µs of the conversion deck at tt (commit 9daf348,
+CKV over 200 periods from 2 µs, core current from 2 to 3.5 µs) gave the next table.
+
+.. list-table:: Integration of the conversion deck, tt
+   :header-rows: 1
+
+   * - Options
+     - CKV (MHz)
+     - Core current (µA)
+     - Time points
+     - Time (s)
+   * - Gear, reltol 1e-3 (previous)
+     - 190.80
+     - 53.76
+     - 91,247
+     - 120
+   * - Gear, reltol 1e-4, KLU
+     - 191.99
+     - 54.20
+     - 218,486
+     - 248
+   * - trapezoidal, reltol 1e-4, KLU
+     - 192.08
+     -
+     - 155,300
+     - 183
+   * - trapezoidal, reltol 1e-3, KLU
+     - 192.17
+     - 54.37
+     - 63,406
+     - 86
+   * - trapezoidal, reltol 2e-3, KLU (adopted)
+     - 191.84
+     - 54.25
+     - 42,574
+     - 63
+   * - trapezoidal, reltol 1e-3, trtol 7 restored with ``xtrtol``
+     - 188.42
+     - 53.40
+     - 17,173
+     - 40
+
+Trapezoidal integration at reltol 2e-3 with KLU is within 0.2 % of the tight runs and takes half the
+time of the previous Gear run, while trtol 7 reads 1.9 % slow. The benches of the whole core now use it
+with trtol = 1 and no step limit. On the ``shift`` deck at tt the three frequencies came to 134.81,
+191.78 and 260.28 MHz against 134.98, 192.08 and 260.01 MHz at reltol 1e-4, where the previous Gear
+options with the 200 ps limit gave 132.89, 188.11 and 254.11 MHz. At slow, -30 mV, the adopted options
+gave 209.39 MHz against 210.27 MHz.
+
+Supply currents ring under trapezoidal integration (section 6.1), so the ``startup`` and ``wake``
+benches, which judge a current's settling and the idle current, keep Gear. The conversion's power is
+an average over the 20 µs window and is within 0.1 % of the tight run.
+
+The benches of steady figures (``shift``, ``temp``, ``supply``, ``mismatch``) also stopped simulating the
+start. Each transient begins at the operating point with EN high and the first ring node held low
+during that point only, and its window opens after 0.3 µs instead of 1 µs. At slow the previous start
+from EN had not settled at 1.0 µs (PSENSE 1.8 mV away from the operating point at -30 mV), which the
+``wake`` row also shows. With a 1.0 µs settling time instead of 0.3 µs the figures at slow were the same
+to 0.1 mV and 0.1 MHz.

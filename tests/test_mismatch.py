@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import core_bench as bench  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 
@@ -42,9 +43,12 @@ def test_levels_must_agree_with_the_transient():
         mismatch.check_levels({"nominal": 0.6477, "shifted": 0.5282}, {"nominal": 0.6475, "shifted": 0.6280})
 
 
-def test_enable_held_for_operating_points():
-    assert mismatch.enable_lines(1.8, True) == ["alter @ven[pulse] = [ 1.8 1.8 0 1e-10 1e-10 1 2 ]"]
-    assert mismatch.enable_lines(1.8, False) == ["alter @ven[pulse] = [ 0 1.8 2e-08 1e-10 1e-10 1 2 ]"]
+def test_enable_held_at_each_supply():
+    assert bench.enable_held(1.8) == "alter ven dc = 1.8"
+    assert bench.enable_held(1.62, "vother") == "alter vother dc = 1.62"
+    cells = {"header": "h.spice", "netlist": "n.spice"}
+    deck = bench.core_testbench(1.8, cells)
+    assert "ven en_src 0 dc 1.8" in deck and bench.RING_START in deck
 
 
 def test_level_lines_print_one_value():
