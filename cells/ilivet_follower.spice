@@ -16,8 +16,10 @@ xnen  ENB    EN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=1 ad=0.145 as=0.145 p
 * ------------------------------------------------------------------------------
 * NF: 2/4, small gate load on VA, long against drain-voltage pull from the supply
 xnf   FD     VA   FS  VSS sky130_fd_pr__nfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58   ps=4.58
-* RS: 55 um, degenerates NF so that its current stays near linear in VA
-xrs   FS     VSS  VSS sky130_fd_pr__res_high_po_0p35 l=55
+* RS: 55 um in three pieces, degenerates NF so that its current stays near linear in VA
+xrs0  FS     RS1  VSS sky130_fd_pr__res_high_po_0p35 l=18.33
+xrs1  RS1    RS2  VSS sky130_fd_pr__res_high_po_0p35 l=18.33
+xrs2  RS2    VSS  VSS sky130_fd_pr__res_high_po_0p35 l=18.34
 
 * ------------------------------------------------------------------------------
 * Fold
@@ -27,18 +29,35 @@ xrs   FS     VSS  VSS sky130_fd_pr__res_high_po_0p35 l=55
 * PM1, PM2: unit pfet mirror, 8/1 to keep NF's drain above 0.49 V at slow
 xpm1  FD     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
 xpm2  FN     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
-* NM1, NM2: ratio 2, wide for a low saturation voltage at the slow corner
+* NM1, NM2: ratio 2 from 8/1 units, wide for a low saturation voltage at the slow corner
 xnm1  FN     FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
-xnm2  PSENSE FN   VSS VSS sky130_fd_pr__nfet_01v8 w=16   l=1 ad=4.64  as=4.64  pd=32.58  ps=32.58
+xnm2a PSENSE FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+xnm2b PSENSE FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+* CK: gate on EN, lifts FN at wake. ENB and FD fall at wake and their wiring
+* pulled FN 0.25 V below VSS in the drawn cell, which delayed the sink.
+xck   FN     EN   FN  VSS sky130_fd_pr__nfet_01v8 w=4    l=4 ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------
 * PL gives PSENSE the drop of a long pfet diode, which the converter's pfet
-* tracks. 200/1 keeps it in weak inversion, 0.88 V at tt, to leave room at slow.
-xpl   PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=200  l=1 ad=58    as=58    pd=400.58 ps=400.58
-* RL: 115 um, sets the follower gain near 2 against RS
-xrl   PD     PSENSE VSS sky130_fd_pr__res_high_po_0p35 l=115
+* tracks. Ten 20/1 units keep it in weak inversion, 0.88 V at tt, to leave room at slow.
+xpl0  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
+xpl1  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
+xpl2  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
+xpl3  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
+xpl4  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
+xpl5  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
+xpl6  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
+xpl7  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
+xpl8  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
+xpl9  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
+* RL: 115 um in five pieces, sets the follower gain near 2 against RS
+xrl0  PD     RL1    VSS sky130_fd_pr__res_high_po_0p35 l=23
+xrl1  RL1    RL2    VSS sky130_fd_pr__res_high_po_0p35 l=23
+xrl2  RL2    RL3    VSS sky130_fd_pr__res_high_po_0p35 l=23
+xrl3  RL3    RL4    VSS sky130_fd_pr__res_high_po_0p35 l=23
+xrl4  RL4    PSENSE VSS sky130_fd_pr__res_high_po_0p35 l=23
 
 * ------------------------------------------------------------------------------
 * Off state

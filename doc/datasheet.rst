@@ -13,7 +13,7 @@ ILIVET reads the threshold voltage of one minimum-length nfet_01v8 pair as a cou
 A self-biased generator forces a fixed current through the pair in weak inversion, so that the node VA
 carries the sum of the two pair devices' threshold drops. A degenerated follower amplifies VA into the
 sensor output PSENSE, referred to VDD. The VCO's converter turns VDD - PSENSE into the current that
-starves a gated 9-stage ring. A level restorer and a divide-by-4 ripple prescaler clock a 12-bit
+feeds a ring of seven stages through its own rail. A level restorer and a divide-by-4 ripple prescaler clock a 12-bit
 saturating counter, which the conversion logic opens for 1000 cycles of the 50 MHz bench clock. The
 count rises with the pair's threshold. It is untrimmed, and a reading is taken as a difference against
 the same site's reference count or against the site's slope.
@@ -99,8 +99,11 @@ at tt on the schematic, with a copy of the stage whose pair B has its body on S1
 ------------------------------
 
 NF (2/4) on VA with 55 µm of res_high_po in its source gives a current close to linear in VA. A pfet
-mirror folds it onto an nfet sink of twice its size, which pulls PSENSE down through the load, a wide
-pfet diode PL (200/1) in series with 115 µm of res_high_po. A resistor ratio sets the gain, about 2.
+mirror of 8/1 units folds it onto an nfet sink of two 8/1 units against one, which pulls PSENSE down
+through the load, ten 20/1 pfet units as one diode PL in series with 115 µm of res_high_po. A resistor
+ratio sets the gain, about 2. A 4/4 nfet capacitor from EN onto FN lifts the sink's gate at wake,
+because the falling ENB and FD pull it below VSS through the drawn wiring. While EN is low, PSENSE and
+FD are pulled to VDD and FN to VSS.
 
 4.4 VCO (ilivet_vco)
 --------------------

@@ -61,6 +61,96 @@ PSENSE clipped at 0.06 V and the worse secant fell to 0.8 V/V, because PL's drop
 corner shift exceeded the 1.62 V supply. PL was widened to 200/1, the resistor pair was retuned by
 sweep to 115 µm over 55 µm, and the output sink was widened, which gave 3.39 V/V.
 
+3.2 Redesign for the supply share, the sink's margin and matching
+-----------------------------------------------------------------
+
+A redesign of the follower was made against the current-fed VCO to bring the chain's supply share
+under 3 mV, the output sink's margin at slow, +30 mV over 100 mV and the follower's mismatch share
+down. Its faults are in sections 3.3 to 3.8. It met its goals on operating points, but it settled
+too late at its lowest currents (section 3.8) and wake missed 1 µs at every corner, so it was not
+adopted. The first cut's follower was drawn instead, with its ratios rebuilt from units (section 3.9).
+
+3.3 Large fold mirrors never settled
+-----------------------------------
+
+A version with PM units of 4/4, twelve 8/4 NM units and five 20/1 PL units at about 0.4 µA in NF
+met the sensitivity on operating points of the schematic core (3.51, 3.38 and 3.40 V/V at tt, slow
+and fast), but on the ``shift`` bench PSENSE was still at VDD 1.5 µs after EN and the sensitivity
+read 0.26 V/V at tt. FD and FN were charged by 0.3 to 0.6 µA into several hundred µm² of gate. The
+fold is back on single 8/1 units, PM at 1:1 and NM at 1:2, so FN follows VA within about 0.2 µs.
+
+3.4 No room between the sink's margin and the lowest frequency
+---------------------------------------------------------------
+
+Operating points of the schematic core were fitted so that PSENSE stays 0.155 V above VSS at slow,
++30 mV (100 mV of saturation margin for the sink) and VDD - PSENSE stays at 0.75 to 0.78 V at fast,
+-30 mV (fmin). With the first cut's topology every such fit left the lower secant at fast near
+1.5 V/V and the sensitivity at 3.07 to 3.13 V/V there, because NF's exponential compresses the gain
+at the fast corner's low current. Lowering PL's density raised it to 3.43 V/V only with 800 µm of
+PL width, which would not settle in the wake time. A resistor from VDD into a tap of RS now lifts
+NF's source by about 50 mV, so RL can run a larger ratio without raising VDD - PSENSE at fast, and NF
+is four 0.42/2 units, whose corner shift of ±25 mV against ±18 mV for a 2/4 device takes part of
+the pair's shift off the span. The operating points give 3.95, 3.85 and 3.37 V/V.
+
+3.5 Sink output conductance against the supply
+----------------------------------------------
+
+With unit mirrors and no correction, the chain's share of the supply drift was 7.3, 12.0 and 4.9 mV
+on operating points of the schematic core. At tt the sink's current rose 5.7 % over 1.62 to 1.98 V
+against 3.1 % in its diode, because PSENSE follows VDD. Longer sink units (8/4 and 8/8) cut this by a
+third to two fifths and slowed FN. The tap resistor of 3.4 is sized to cancel it at tt, and gives
+0.70, 3.68 and 2.69 mV on the same operating points.
+
+3.6 Correction current with EN low
+----------------------------------
+
+The first correction resistor went straight to VDD, and a transient with EN low held FS at 49 mV,
+so about 3.5 µA flowed against the idle row. A 4/1 pfet on ENB now switches it.
+
+3.7 Long taps for the load row
+------------------------------
+
+Magic reported LU.3 ten times on the first drawing, because the top of each 20 µm PL unit was more
+than 15 µm from the row's n-taps. The taps of that row are now drawn over the full device height.
+
+3.8 Late settling at low current
+--------------------------------
+
+At fast, -30 mV NF carries 116 nA and PL 269 nA, so PSENSE falls from VDD slowly. On the ``shift``
+bench with the schematic follower PSENSE averaged 1.392 V in the 1.0 to 1.5 µs
+window against 1.223 V at the operating point, so that bench read 3.82 V/V and 122.6 MHz at fast
+from a point that had not settled. The operating points give 3.37 V/V there.
+
+The extracted follower settles later still. Each inner net of the resistors first had a met2 track
+across the cell, about 36 fF a net, and these nets are now strapped on met1 between neighbouring
+pieces. With that layout the ``wake`` bench gave 1.20, 1.09 and 1.48 µs at tt, slow and fast, and on
+the ``shift`` bench PSENSE at -30 mV averaged 1.142 V at tt and 1.817 V at fast against 0.826 V and
+1.223 V at the operating points. A transient of the core at tt, -30 mV outside signoff showed FN
+reaching its level about 0.2 µs later than with the schematic follower. The ``mismatch`` bench stops
+on its own check, because the nominal transient's PSENSE (0.7288 V at tt) is 21 mV from the operating
+point. A pfet on ENB kicking PD down at wake brought PSENSE at fast, -30 mV from 1.572 V to 1.297 V at
+1.0 µs in a transient of the schematic core, short of settled, and was not adopted.
+
+A ``wake`` transient of the core at fast and 0 mV with the drawn redesign, with the follower's nodes
+saved, showed VA settled 0.3 µs after EN and FN at its level by 0.7 µs. PSENSE and PD then fell from
+1.95 V to 1.23 V between 0.6 and 1.35 µs, slewed by the sink's current of a few hundred nA into PD's
+load. The fix needs a higher current density in the sink and in PL, which moves the temperature and
+supply balance that the redesign was fitted for, so the redesign was set aside.
+
+3.9 Wake of the drawn first-cut follower
+----------------------------------------
+
+The first cut's follower was drawn with NM2 as two 8/1 units and PL as ten 20/1 units, and its
+resistors in pieces. On the ``wake`` bench with the extracted follower it took 1.055 µs at fast
+against 0.758 µs with the same follower as a schematic, and 1.089 against 1.080 µs at slow. A
+transient of the core at fast with the follower's nodes saved showed FN pulled 0.25 V below VSS as
+EN rose, because ENB's track ran beside FN's with 24 fF between them, and FN then reached its level
+0.2 µs late, so PSENSE began to slew late. Reordering the row moved ENB's tracks off FN's (1.069 µs,
+FD's track now beside FN's with 24 fF), and a 4/4 nfet capacitor from EN onto FN lifts FN at wake
+(1.029 µs). A 5/4 nfet capacitor from ENB onto PD moved PD only 0.24 V at wake and gave 1.039 µs,
+so it was removed. The remaining time at fast is PSENSE's slew on the sink's current, and wake stays
+listed at fast and slow.
+
 4. VCO and prescaler
 ====================
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# draw.py   Hand layouts of the bias and sense blocks
+# draw.py   Hand layouts of the bias, sense and follower blocks
 # ------------------------------------------------------------------------------
 import os
 import sys
@@ -82,8 +82,8 @@ def mosfet(canvas, x0, y0, w, l, kind, drain, gate, source):
     return width, [(source, xs, ys, "down"), (drain, xd, ys, "down"), (gate, xg, yc, "up")]
 
 
-def tap(canvas, x0, y0, kind, net):
-    width, height = 0.41, 0.41
+def tap(canvas, x0, y0, kind, net, height=0.41):
+    width = 0.41
     canvas.box("tap", x0, y0, x0 + width, y0 + height)
     implant = "psdm" if kind == "p" else "nsdm"
     canvas.box(implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + height + 0.125)
@@ -115,18 +115,31 @@ def resistor(canvas, x0, y0, length, first, second):
 # ------------------------------------------------------------------------------
 # Rows and channels
 # ------------------------------------------------------------------------------
-def draw_row(canvas, y0, items):
-    # items are ("n"|"p", w, l, d, g, s), ("tap", kind, net) or ("res", l, a, b)
+def draw_row(canvas, y0, items, local=()):
+    # items are ("n"|"p", w, l, d, g, s), ("tap", kind, net[, height]) or ("res", l, a, b)
     height = max([it[1] for it in items if it[0] in "np"] + [0.41, 0.35])
     x = 0.0
     pins = []
+    previous = None
     for it in items:
+        # Neighbouring resistors share one implant region, because separate RPM
+        # boxes one gap apart would break the 0.84 um RPM spacing.
+        if it[0] == "res" and previous == "res":
+            for layer in ("rpm", "psdm", "npc"):
+                canvas.box(layer, x - GAP - 0.2, y0 + 0.175 - 0.635, x + 0.2, y0 + 0.175 + 0.635)
+        previous = it[0]
         if it[0] in ("n", "p"):
             width, found = mosfet(canvas, x, y0, it[1], it[2], it[0], it[3], it[4], it[5])
         elif it[0] == "tap":
-            width, found = tap(canvas, x, y0, it[1], it[2])
+            width, found = tap(canvas, x, y0, *it[1:])
         else:
             width, found = resistor(canvas, x, y0, it[1], it[2], it[3])
+            # a net between two pieces is strapped on met1 here, with no track
+            if found[0][0] in local and pins and pins[-1][0] == found[0][0]:
+                yc = y0 + 0.175
+                canvas.box("met1", pins[-1][1] - 0.13, yc - 0.145, found[0][1] + 0.13, yc + 0.145)
+                pins.pop()
+                found = found[1:]
         pins += found
         x += width + GAP
 
@@ -136,12 +149,32 @@ def draw_row(canvas, y0, items):
     return height, x, pins
 
 
+def local_nets(rows):
+    # Nets that only join two neighbouring resistor pieces of one row. They get
+    # no met2 track, because a track across the cell adds about 36 fF to each.
+    count = {}
+    for items in rows:
+        for it in items:
+            for net in ((it[3], it[5]) if it[0] in "np" else (it[2],) if it[0] == "tap" else (it[2], it[3])):
+                count[net] = count.get(net, 0) + 1
+        for it in items:
+            if it[0] in "np":
+                count[it[4]] = count.get(it[4], 0) + 1
+    local = set()
+    for items in rows:
+        for first, second in zip(items, items[1:]):
+            if first[0] == second[0] == "res" and first[3] == second[2] and count[first[3]] == 2:
+                local.add(first[3])
+    return local
+
+
 def draw_cell(layout, name, rows):
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     y = 0.0
     tracks = []
     right = 0.0
+    local = local_nets(rows)
     for items in rows:
 
         # nets of each channel
@@ -153,13 +186,13 @@ def draw_cell(layout, name, rows):
                 below.append(it[2])
             else:
                 below += [it[2], it[3]]
-        below = list(dict.fromkeys(below))
+        below = [net for net in dict.fromkeys(below) if net not in local]
         above = list(dict.fromkeys(it[4] for it in items if it[0] in ("n", "p")))
 
         # channel under the row, row, channel over it
         below_tracks = {net: y + k * PITCH for k, net in enumerate(reversed(below))}
         base = y + len(below) * PITCH + 0.6
-        height, width, pins = draw_row(canvas, base, items)
+        height, width, pins = draw_row(canvas, base, items, local)
         right = max(right, width)
         top = base + height + 1.0
         gate_tracks = {net: top + k * PITCH for k, net in enumerate(above)}
@@ -241,7 +274,36 @@ SENSE = [
      p(4, 2, "VA", "VBP", "VDD"), NTAP, p(1, 1, "ENB", "EN", "VDD"), NTAP],
 ]
 
-CELLS = {"ilivet_bias": BIAS, "ilivet_sense": SENSE}
+def pieces(length, count, first, last, inner):
+    # one resistor as a series of equal pieces, with numbered inner nets
+    nets = [first] + [f"{inner}{k}" for k in range(1, count)] + [last]
+    return [("res", length, nets[k], nets[k + 1]) for k in range(count)]
+
+
+def rows_of(items, size):
+    return [items[k:k + size] for k in range(0, len(items), size)]
+
+
+RESISTORS = pieces(18.33, 2, "FS", "RS2", "RS") + [("res", 18.34, "RS2", "VSS")] + pieces(23, 5, "PD", "PSENSE", "RL")
+
+NM_IN = n(8, 1, "FN", "FN", "VSS")
+NM_OUT = n(8, 1, "PSENSE", "FN", "VSS")
+PL = p(20, 1, "PD", "PD", "VDD")
+TALL_NTAP = ("tap", "n", "VDD", 20)
+
+FOLLOWER = rows_of(RESISTORS, 4) + [
+    # Tracks follow the order of the devices, which keeps FN's tracks off ENB's.
+    # ENB falls at wake and pulled FN 0.25 V below VSS through 24 fF.
+    [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), PTAP, NM_OUT, NM_IN, NM_OUT, PTAP, n(4, 4, "FN", "EN", "FN"),
+     PTAP, n(2, 4, "FD", "VA", "FS"), n(1, 1, "FN", "ENB", "VSS"), PTAP],
+    [NTAP, p(8, 1, "FD", "FD", "VDD"), p(8, 1, "FN", "FD", "VDD"), NTAP,
+     p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "PSENSE", "EN", "VDD"), p(1, 1, "FD", "EN", "VDD"), NTAP],
+    # full-height taps keep every point of the 20 um units within 15 um of one
+    [TALL_NTAP, PL, PL, PL, PL, PL, TALL_NTAP],
+    [TALL_NTAP, PL, PL, PL, PL, PL, TALL_NTAP],
+]
+
+CELLS = {"ilivet_bias": BIAS, "ilivet_sense": SENSE, "ilivet_follower": FOLLOWER}
 
 
 # ------------------------------------------------------------------------------

@@ -22,7 +22,7 @@ STACK = [
     ((69, 20), "#e0a800", 0.4, "met2"),
     ((68, 44), "#111111", 0.9, "via"),
 ]
-CELLS = ["ilivet_bias", "ilivet_sense"]
+CELLS = ["ilivet_bias", "ilivet_sense", "ilivet_follower"]
 
 
 def plot(cell_name, gds, png):

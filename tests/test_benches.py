@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import core_bench  # noqa: E402
+import follower_gain  # noqa: E402
 import read  # noqa: E402
 
 DEVICES = ["m.xcore.xsense.xpa1.msky130_fd_pr__nfet_01v8", "m.xcore.xsense.xpb1.msky130_fd_pr__nfet_01v8"]
@@ -51,3 +52,15 @@ def test_log_errors():
     log = "Note: no compatibility mode selected\nError: unknown subckt: xcore\nTimestep too small\ncount = 1150\n"
     assert core_bench.log_errors(log) == ["Error: unknown subckt: xcore", "Timestep too small"]
     assert core_bench.log_errors("count = 1150\n") == []
+
+
+def test_follower_deck_steps_va_around_the_corner_level():
+    deck = follower_gain.deck(CELLS, follower_gain.va_level("slow"))
+    assert "vva  va_src 0 dc 0.895" in deck and "rva  va_src va 100k" in deck
+    steps = [deck.index(f"alter vva dc = {value}") for value in ("0.836", "0.895", "0.954")]
+    assert steps == sorted(steps) and deck.index("let ps2") > steps[2]
+
+
+def test_follower_level_of_an_unknown_corner_fails():
+    with pytest.raises(core_bench.BenchError):
+        follower_gain.va_level("ff_hot")
