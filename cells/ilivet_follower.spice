@@ -33,9 +33,10 @@ xpm2  FN     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=1 ad=2.32  as=2.32  p
 xnm1  FN     FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
 xnm2a PSENSE FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
 xnm2b PSENSE FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
-* CK: gate on EN, lifts FN at wake. ENB and FD fall at wake and their wiring
-* pulled FN 0.25 V below VSS in the drawn cell, which delayed the sink.
-xck   FN     EN   FN  VSS sky130_fd_pr__nfet_01v8 w=4    l=4 ad=1.16  as=1.16  pd=8.58   ps=8.58
+* CK: gate on EN, lifts FN above its level at wake, so the sink pulls PSENSE
+* down early. ENB and FD fall at wake and their wiring pulled FN 0.25 V below
+* VSS in the drawn cell, which delayed the sink by 0.2 us.
+xck   FN     EN   FN  VSS sky130_fd_pr__nfet_01v8 w=8    l=4 ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ------------------------------------------------------------------------------
 * Load

@@ -101,8 +101,8 @@ at tt on the schematic, with a copy of the stage whose pair B has its body on S1
 NF (2/4) on VA with 55 µm of res_high_po in its source gives a current close to linear in VA. A pfet
 mirror of 8/1 units folds it onto an nfet sink of two 8/1 units against one, which pulls PSENSE down
 through the load, ten 20/1 pfet units as one diode PL in series with 115 µm of res_high_po. A resistor
-ratio sets the gain, about 2. A 4/4 nfet capacitor from EN onto FN lifts the sink's gate at wake,
-because the falling ENB and FD pull it below VSS through the drawn wiring. While EN is low, PSENSE and
+ratio sets the gain, about 2. An 8/4 nfet capacitor from EN onto FN lifts the sink's gate above its
+level at wake, so PSENSE starts to fall before VA has settled. While EN is low, PSENSE and
 FD are pulled to VDD and FN to VSS.
 
 4.4 VCO (ilivet_vco)

@@ -146,10 +146,12 @@ against 0.758 µs with the same follower as a schematic, and 1.089 against 1.080
 transient of the core at fast with the follower's nodes saved showed FN pulled 0.25 V below VSS as
 EN rose, because ENB's track ran beside FN's with 24 fF between them, and FN then reached its level
 0.2 µs late, so PSENSE began to slew late. Reordering the row moved ENB's tracks off FN's (1.069 µs,
-FD's track now beside FN's with 24 fF), and a 4/4 nfet capacitor from EN onto FN lifts FN at wake
+FD's track now beside FN's with 24 fF), and a 4/4 nfet capacitor from EN onto FN lifted FN at wake
 (1.029 µs). A 5/4 nfet capacitor from ENB onto PD moved PD only 0.24 V at wake and gave 1.039 µs,
-so it was removed. The remaining time at fast is PSENSE's slew on the sink's current, and wake stays
-listed at fast and slow.
+so it was removed. An 8/4 capacitor onto FN lifts FN above its level at wake, so the sink pulls
+PSENSE down before VA has settled, and gave 0.835, 1.094 and 0.894 µs at tt, slow and fast. An 8/8
+one gave 0.927, 1.095 and 0.621 µs, overshooting at tt. The 8/4 capacitor is kept, and wake stays
+listed at slow, where the generator's own start sets the time.
 
 4. VCO and prescaler
 ====================

@@ -294,7 +294,7 @@ TALL_NTAP = ("tap", "n", "VDD", 20)
 FOLLOWER = rows_of(RESISTORS, 4) + [
     # Tracks follow the order of the devices, which keeps FN's tracks off ENB's.
     # ENB falls at wake and pulled FN 0.25 V below VSS through 24 fF.
-    [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), PTAP, NM_OUT, NM_IN, NM_OUT, PTAP, n(4, 4, "FN", "EN", "FN"),
+    [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), PTAP, NM_OUT, NM_IN, NM_OUT, PTAP, n(8, 4, "FN", "EN", "FN"),
      PTAP, n(2, 4, "FD", "VA", "FS"), n(1, 1, "FN", "ENB", "VSS"), PTAP],
     [NTAP, p(8, 1, "FD", "FD", "VDD"), p(8, 1, "FN", "FD", "VDD"), NTAP,
      p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "PSENSE", "EN", "VDD"), p(1, 1, "FD", "EN", "VDD"), NTAP],
