@@ -122,6 +122,17 @@ emptied, PSENSE is at VDD and VBP is off, so nothing draws current, and one shif
 The frequency rises with the pair's threshold. Because the converter's current is a resistor ratio
 of the follower's, the count per mV follows the follower's relative slope, and the floor lowers it.
 
+The VCO's transfer curve at each corner is shown below, from ``make curves`` at commit 8c18206. The
+curve is the VCO alone with the extracted generator, PSENSE held through 100 kΩ at VDD - PSENSE of
+0.5 to 1.6 V, against the current of the converter and floor pfets into VR. The shaded span of each
+corner is its operating range at -30 to +30 mV, taken from the core's ``shift`` bench in the same run
+(generator, sensing stage and follower extracted). The curve is still linear at the top of the slow
+corner's range (322 MHz), so the ring has headroom there, and the range ends where PSENSE reaches
+the follower's output sink.
+
+.. image:: vco_transfer.png
+   :width: 60 %
+
 Temperature is compensated by design in this block. At fixed converter current the ring speeds up as
 VR falls with temperature, and the floor rises with the generator's PTAT current. MP runs at several
 times the density of PL, so the VSG difference between them is PTAT and takes current off the
@@ -400,17 +411,18 @@ Each block's shortest bench was run once at four crossings of process, environme
 sign-off configurations: ss with 1.98 V and 0 °C, ff with 1.62 V and 70 °C, ss at 1.62 V and 0 °C with
 low resistors and capacitors, and ff at 1.98 V and 70 °C with high ones. The generator and the sensing
 stage were run on their extracted layouts at commit c382468, and neither has changed since. The
-follower, the VCO and the prescaler have no bench of their own, so the core's ``shift`` bench stands
-for them, run on the netlists of commit 78d9381 with the generator and the sensing stage extracted.
-The next table gives the figures.
+follower's gain bench and the core's ``shift`` bench, which stands for the VCO and the prescaler, were
+run at commit 8c18206 with the generator, the sensing stage and the follower extracted. The next table
+gives the figures.
 
 .. list-table:: Block benches at the crossings
    :header-rows: 1
-   :widths: 22 16 14 12 12 12 12
+   :widths: 20 13 12 12 12 11 10 10
 
    * - Crossing
      - Unit current (µA)
      - Stage gain (V/V)
+     - Follower gain (V/V)
      - Sensitivity (V/V)
      - Slope (%/mV)
      - fmin (MHz)
@@ -418,43 +430,50 @@ The next table gives the figures.
    * - ss, 1.98 V, 0 °C
      - 0.377
      - 1.975
-     - 4.20
-     - 0.738
-     - 223.4
-     - 349.9
+     - 2.10
+     - 4.16
+     - 0.736
+     - 224.4
+     - 351.0
    * - ff, 1.62 V, 70 °C
      - 0.539
      - 1.970
-     - 3.51
-     - 0.766
-     - 124.1
-     - 191.8
+     - 1.63
+     - 3.33
+     - 0.788
+     - 125.7
+     - 195.9
    * - ss, low R and C
      - 0.479
      - 1.975
-     - 3.23
-     - 0.696
-     - 249.0
-     - 383.2
+     - 1.66
+     - 3.28
+     - 0.717
+     - 249.4
+     - 388.3
    * - ff, high R and C
      - 0.421
      - 1.965
-     - 3.86
-     - 0.855
-     - 105.4
-     - 172.3
+     - 1.77
+     - 3.60
+     - 0.888
+     - 106.5
+     - 175.9
 
-Every block meets its rows at the four crossings. The ff, high-RC crossing leaves fmin 5 % above its
-limit, and at ss, 1.98 V the core draws 166 µW at 0 mV, against 200 µW stated at tt only.
+Every block meets its rows at the four crossings. The ff, high-RC crossing leaves fmin 6 % above its
+limit, the prescaler's edge count at ss, 1.98 V is at its limit of one edge, and at ss, 1.98 V the core
+draws 168 µW at 0 mV, against 200 µW stated at tt only.
 
 5.2 Drawn blocks
 ----------------
 
-The generator and the sensing stage are drawn by ``layout/draw.py`` with klayout.db, each device on its
-own at the netlist's width and length. The pair's four fingers sit in one row as dummy, A, B, B, A,
-dummy, with the dummies' terminals on VSS, and the mirror units are interdigitated. Each drawn block
-has a configuration of its own. Both were clean in KLayout and Magic DRC and matched in netgen LVS in
-the ``signoff run`` of each configuration, and the table below gives their figures from those runs.
+The generator, the sensing stage and the follower are drawn by ``layout/draw.py`` with klayout.db,
+each device on its own at the netlist's width and length. The pair's four fingers sit in one row as
+dummy, A, B, B, A, dummy, with the dummies' terminals on VSS, and the mirror units are interdigitated.
+The follower's resistors are drawn in pieces whose inner nets are strapped on met1. Each drawn block
+has a configuration of its own. All three were clean in KLayout and Magic DRC and matched in netgen LVS
+in the ``signoff run`` of each configuration, and the table below gives their figures from those runs
+(the follower's from a run of its configuration on the final cell).
 
 .. list-table:: Drawn blocks
    :header-rows: 1
@@ -472,6 +491,10 @@ the ``signoff run`` of each configuration, and the table below gives their figur
      - 1106.4
      - 138.1
      - dVA/dVth 1.94 to 1.97 V/V
+   * - ilivet_follower
+     - 4334.2
+     - 355.9
+     - dPSENSE/dVA 1.69 (slow) to 1.96 (tt) V/V
 
 The generator's wiring slows its start. At tt the ``startup`` bench's worst case, EN rising after the
 supply, settles in 0.864 µs with the generator and the sensing stage extracted, against 0.480 µs with
@@ -482,6 +505,9 @@ both as schematics. The ``wake`` bench, with both blocks extracted, settles in 0
    :width: 60 %
 
 .. image:: layout_ilivet_bias.png
+   :width: 60 %
+
+.. image:: layout_ilivet_follower.png
    :width: 60 %
 
 5.3 Mismatch shares

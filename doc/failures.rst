@@ -150,8 +150,11 @@ FD's track now beside FN's with 24 fF), and a 4/4 nfet capacitor from EN onto FN
 (1.029 µs). A 5/4 nfet capacitor from ENB onto PD moved PD only 0.24 V at wake and gave 1.039 µs,
 so it was removed. An 8/4 capacitor onto FN lifts FN above its level at wake, so the sink pulls
 PSENSE down before VA has settled, and gave 0.835, 1.094 and 0.894 µs at tt, slow and fast. An 8/8
-one gave 0.927, 1.095 and 0.621 µs, overshooting at tt. The 8/4 capacitor is kept, and wake stays
-listed at slow, where the generator's own start sets the time.
+one gave 0.927, 1.095 and 0.621 µs, overshooting at tt. The cell was then compacted, with two
+resistor pieces a row and the ten PL units in one row, which took its area from 10005 to 4334 µm²
+and its wiring from 495 to 356 fF. With the 8/4 capacitor wake then took 0.914, 1.092 and 0.658 µs,
+with 6/4 0.907, 1.088 and 0.749 µs, and with 4/4 0.908, 1.090 and 0.827 µs. The 8/4 capacitor is
+kept, and wake stays listed at slow, where the generator's own start sets the time.
 
 4. VCO and prescaler
 ====================

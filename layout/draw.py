@@ -291,7 +291,7 @@ NM_OUT = n(8, 1, "PSENSE", "FN", "VSS")
 PL = p(20, 1, "PD", "PD", "VDD")
 TALL_NTAP = ("tap", "n", "VDD", 20)
 
-FOLLOWER = rows_of(RESISTORS, 4) + [
+FOLLOWER = rows_of(RESISTORS, 2) + [
     # Tracks follow the order of the devices, which keeps FN's tracks off ENB's.
     # ENB falls at wake and pulled FN 0.25 V below VSS through 24 fF.
     [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), PTAP, NM_OUT, NM_IN, NM_OUT, PTAP, n(8, 4, "FN", "EN", "FN"),
@@ -299,8 +299,7 @@ FOLLOWER = rows_of(RESISTORS, 4) + [
     [NTAP, p(8, 1, "FD", "FD", "VDD"), p(8, 1, "FN", "FD", "VDD"), NTAP,
      p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "PSENSE", "EN", "VDD"), p(1, 1, "FD", "EN", "VDD"), NTAP],
     # full-height taps keep every point of the 20 um units within 15 um of one
-    [TALL_NTAP, PL, PL, PL, PL, PL, TALL_NTAP],
-    [TALL_NTAP, PL, PL, PL, PL, PL, TALL_NTAP],
+    [TALL_NTAP] + [PL] * 5 + [TALL_NTAP] + [PL] * 5 + [TALL_NTAP],
 ]
 
 CELLS = {"ilivet_bias": BIAS, "ilivet_sense": SENSE, "ilivet_follower": FOLLOWER}
