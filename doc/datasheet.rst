@@ -522,61 +522,36 @@ dPSENSE/dVth from operating points at 0 and +30 mV. The run fails if those two o
 PSENSE more than 5 mV from the mean of the matching transients, or if a share lies beyond 60 mV. The
 resistors keep their draw in every share point, so each share holds the resistors' mismatch too.
 
-The next table compares the bench at commit 12b7e1a, where every share came from a transient, with
-the bench at commit eda5730, on the same 4 seeds at tt. Each column is one ``signoff sim`` run with
-``--samples 4``, the generator and sensing stage extracted and the other blocks as schematics. The
-50 ps columns are reference runs on a scratch copy whose core benches had their step limit lowered
-from 200 ps to 50 ps. CPU time is the run's user time over its samples, on a machine shared with other
-simulations.
+The next table gives the spread of 30 fixed-seed samples at tt from ``signoff sim`` of the
+``mismatch`` bench at commit fcfb16d, with the generator, the sensing stage and the follower
+extracted.
 
-.. list-table:: Mismatch figures before and after the operating-point shares, σ of 4 samples
+.. list-table:: Mismatch shares at tt, σ of 30 samples
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 50 25 25
 
-   * - Figure
-     - 12b7e1a, 200 ps
-     - eda5730, 200 ps
-     - 12b7e1a, 50 ps
-     - eda5730, 50 ps
-   * - Reading (mV)
-     - 20.47
-     - 20.47
-     - 15.72
-     - 15.72
-   * - Generator (mV)
-     - 2.40
-     - 1.49
-     - 1.52
-     - 1.49
-   * - Sensing stage without the pair (mV)
-     - 4.17
-     - 2.27
-     - 2.54
-     - 2.27
-   * - Follower (mV)
-     - 7.20
-     - 4.26
-     - 4.63
-     - 4.26
-   * - VCO (mV)
-     - 15.27
-     - 15.27
-     - 10.54
-     - 10.54
-   * - CPU time a sample (s)
-     - 121
-     - 71
-     - 287
-     - 173
+   * - Share
+     - σ (mV)
+     - Range (mV)
+   * - Reading, every device but the pair
+     - 6.69
+     - -9.7 to 14.8
+   * - Generator
+     - 1.55
+     - -2.4 to 3.3
+   * - Sensing stage without the pair
+     - 1.34
+     - -1.9 to 2.4
+   * - Follower
+     - 4.10
+     - -6.1 to 11.4
+   * - VCO
+     - 3.41
+     - -4.2 to 9.4
 
-At 50 ps the operating-point shares are 2 % (generator), 11 % (sensing stage) and 8 % (follower) below
-the transient ones, and each sample agrees within 0.43 mV. Most of the gap is the bend of the frequency
-against threshold at tt. The slope at 0 mV, from ±5 mV at 50 ps (design failures, section 6.5), is 1.06
-times the 0 to +30 mV secant, and a transient share carries that ratio while a PSENSE share does not. At
-200 ps the transient shares are 1.6 to 1.9 times the operating-point ones, because the ring's frequency
-error at that step limit enters every frequency difference (design failures, section 6.5). The operating
-points have no time step. The reading and the VCO's share are still taken at 200 ps and carry that
-error. The VCO and the follower dominate the spread.
+The follower and the VCO dominate. The follower's fold mirrors run at a high gm/I and its NF is a
+single 2/4 device, and the VCO's four 10/1 converter units were kept small for the wake time. The
+stretch row of 3 mV is not met.
 
 6. Changes from the published design
 ====================================
@@ -651,6 +626,12 @@ project's own rows, and ``signoff run`` judges them at tt, slow (ss, 1.62 V, 0 �
        the VCO and from PSENSE at operating points for the blocks ahead of it
    * - logic
      - Reset test and self-checking bench of the logic in Icarus
+
+The ``shift``, ``temp``, ``supply`` and ``mismatch`` benches judge steady figures, so each transient
+starts from the operating point with EN high and reads CKV over 0.5 µs after 0.3 µs. The start from
+EN belongs to the ``wake`` and ``startup`` benches. Every transient of the core but those two uses
+trapezoidal integration with trtol = 1, which is within 0.2 % of a run at reltol = 1e-4 (design
+failures, section 6.6).
 
 The noise of the clocked circuit is not yet estimated. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the estimate will come from ``.noise``.
