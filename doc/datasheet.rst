@@ -148,10 +148,10 @@ by at most one.
 5. Characteristics
 ==================
 
-The figures of the sign-off run are in the next table. The generator and the sensing stage are drawn,
-and every bench simulates their extracted netlists (capacitance only). The follower, the VCO and the
-prescaler are still schematics with estimated wire loads. The source column gives what signoff
-reports for each row.
+The figures of the sign-off run are in the next table. The generator, the sensing stage and the
+follower are drawn, and every bench simulates their extracted netlists (capacitance only). The VCO and
+the prescaler are still schematics with estimated wire loads. The source column gives what signoff
+reports for each row, which is schematic while any block of the row's bench is one.
 
 .. results begin
 
