@@ -83,7 +83,8 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 | Command | Action |
 |---|---|
 | `make convert` | One whole conversion at tt, printing the count |
-| `make layout` | Draws the generator and the sensing stage into `build/gds/` |
+| `make curves` | The VCO's transfer curve at tt, slow and fast, plotted into `doc/vco_transfer.png` (outside CI) |
+| `make layout` | Draws the generator, the sensing stage and the follower into `build/gds/` |
 | `make test` | Builds the logic, runs `signoff run` on each configuration in `signoff/`, runs pytest and prints `signoff/pending` |
 
 ## Project tree
@@ -94,6 +95,6 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 | `benches/` | Decks and command benches, with their measurement code |
 | `logic/` | `ilivet_ctrl.sv`, its testbench and its build rules |
 | `layout/` | `draw.py`, the klayout.db script of the drawn blocks, and `plot.py` for their pictures |
-| `signoff/` | `ilivet.toml`, the locked `ilivet.limits.toml`, one configuration for each drawn block, and `pending` |
+| `signoff/` | `ilivet.toml`, the locked `ilivet.limits.toml`, one configuration for each drawn block, `pending`, and in `crossings/` and `curves/` the configurations of runs outside CI |
 | `tests/` | pytest, with `cases/` for inputs written here |
-| `doc/` | `datasheet.rst`, `design_review.rst`, `failures.rst` |
+| `doc/` | `datasheet.rst`, `design_review.rst`, `failures.rst`, and the generators of the results table and the VCO curve |
