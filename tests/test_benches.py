@@ -64,3 +64,38 @@ def test_follower_deck_steps_va_around_the_corner_level():
 def test_follower_level_of_an_unknown_corner_fails():
     with pytest.raises(core_bench.BenchError):
         follower_gain.va_level("ff_hot")
+
+
+# ------------------------------------------------------------------------------
+# VCO transfer curve
+# ------------------------------------------------------------------------------
+VCO_TEXT = """.subckt ilivet_vco VDD VSS EN VBP PSENSE CKV
+xmpa VR PSENSE SRCA SRCA sky130_fd_pr__pfet_01v8 w=10 l=1
+xfla VR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1
+xoff VR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
+xdec VSS VR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5
+.ends ilivet_vco
+"""
+
+
+def test_converter_devices_are_the_pfets_into_vr():
+    import vco_curve
+    devices = vco_curve.converter_devices(VCO_TEXT)
+    assert devices == ["m.xvco.xmpa.msky130_fd_pr__pfet_01v8", "m.xvco.xfla.msky130_fd_pr__pfet_01v8"]
+    with pytest.raises(core_bench.BenchError):
+        vco_curve.converter_devices(VCO_TEXT.replace("xmpa VR", "xmpa VQ").replace("xfla VR", "xfla VQ"))
+
+
+def test_curve_plot_reads_and_interpolates(tmp_path):
+    sys.path.insert(0, str(ROOT / "doc"))
+    import plot_vco_curve
+    log = tmp_path / "command.log"
+    log.write_text("vdd_v = 1.8\nf_1000_mhz = 120\ni_1000_ua = 6\nf_0800_mhz = 90\ni_0800_ua = 4\n")
+    drops, currents, frequencies = plot_vco_curve.curve(plot_vco_curve.figures(log))
+    assert drops == [0.8, 1.0] and currents == [4, 6] and frequencies == [90, 120]
+    assert plot_vco_curve.interpolate(0.9, drops, currents) == pytest.approx(5)
+    with pytest.raises(SystemExit):
+        plot_vco_curve.interpolate(1.2, drops, currents)
+    log.write_text("garbled\n")
+    with pytest.raises(SystemExit):
+        plot_vco_curve.figures(log)
