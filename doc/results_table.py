@@ -10,7 +10,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "slow", "fast"]
-SOURCES = {"configured": "RTL"}
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 RST_BEGIN, RST_END = ".. results begin", ".. results end"
 
@@ -31,6 +30,19 @@ def limit(row):
     return " and ".join(parts)
 
 
+def benches():
+    config = tomllib.loads((ROOT / "signoff" / "ilivet.toml").read_text())
+    return {bench["name"]: bench for bench in config.get("bench", [])}
+
+
+def source(row, netlist, bench_table):
+    """signoff says 'configured' where a bench's netlists are the configured ones: RTL for the logic, else every block drawn."""
+    if netlist != "configured":
+        return netlist
+    bench = bench_table.get(row["figure"].split(".")[0], {})
+    return "RTL" if "no_corners" in bench else "extracted"
+
+
 def pending_keys():
     keys = set()
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
@@ -46,6 +58,7 @@ def entries(values_path):
         for entry in csv.DictReader(handle):
             values.setdefault(entry["row"], {})[entry["where"]] = (float(entry["value"]), entry["netlist"])
     open_rows = {key.split(":")[2] for key in pending_keys() if key.startswith("ilivet:spec:")}
+    bench_table = benches()
     for row in rows():
         found = values.get(row["name"], {})
         cells = []
@@ -53,7 +66,7 @@ def entries(values_path):
             where = [key for key in found if key == corner or key.startswith(corner + ",")]
             cells.append(", ".join(f"{found[key][0]:.4g}" + (f" ({key[len(corner) + 2:]})" if key != corner else "")
                                    for key in where) if where else "")
-        sources = sorted({SOURCES.get(source, source) for _, source in found.values()})
+        sources = sorted({source(row, netlist, bench_table) for _, netlist in found.values()})
         status = "stretch" if row.get("stretch") else ("open" if row["name"] in open_rows else "met")
         if not found:
             status = "not measured, open" if row["name"] in open_rows else "not measured"
