@@ -55,7 +55,7 @@ aen     [en_d] [en_drive] enable_out
 .control
 set num_threads=1
 * Trapezoidal integration: the logic's bridges force trtol to 1, under which
-* it keeps CKV and the supply current within 0.2 % of a run at reltol = 1e-4
+* it keeps CKV and the supply current at tt within 0.2 % of a run at reltol = 1e-4
 option method=trap klu reltol=2e-3
 save v(vdd) v(clk) v(xcore.en) v(xcore.ckv) i(vcore) en_d done_d ovf_d count0_d count1_d count2_d count3_d count4_d count5_d count6_d count7_d count8_d count9_d count10_d count11_d
 * print step only, so the step follows its truncation error

@@ -22,8 +22,9 @@ WINDOW = 0.5e-6
 RING_START = ".ic v(xcore.xvco.ring0)=0"
 
 # Print step only. Trapezoidal integration with trtol = 1 keeps CKV within 0.2 %
-# and the supply current within 0.3 % of a run at reltol = 1e-4, where Gear with
-# the default trtol and a 200 ps step limit read the ring 2 % slow.
+# at tt and 0.4 % at slow of a run at reltol = 1e-4, and the supply current
+# within 0.5 %, where Gear with the default trtol and a 200 ps step limit read
+# the ring 2 % slow.
 STEP = 1e-9
 OPTIONS = "option method=trap klu reltol=2e-3 trtol=1"
 

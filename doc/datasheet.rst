@@ -632,8 +632,8 @@ project's own rows, and ``signoff run`` judges them at tt, slow (ss, 1.62 V, 0 �
 The ``shift``, ``temp``, ``supply`` and ``mismatch`` benches judge steady figures, so each transient
 starts from the operating point with EN high and reads CKV over 0.5 µs after 0.3 µs. The start from
 EN belongs to the ``wake`` and ``startup`` benches. Every transient of the core but those two uses
-trapezoidal integration with trtol = 1, which is within 0.2 % of a run at reltol = 1e-4 (design
-failures, section 6.6).
+trapezoidal integration with trtol = 1, which reads CKV within 0.2 % at tt and 0.4 % at slow of a
+run at reltol = 1e-4 (design failures, section 6.6).
 
 The noise of the clocked circuit is not yet estimated. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the estimate will come from ``.noise``.
