@@ -111,7 +111,7 @@ module tb_ilivet_ctrl;
     endtask
 
 `ifdef ILIVET_COSIM
-    wire [27:0] observed = {count, done, ovf, en, pins_out};
+    wire [29:0] observed = {count, done, ovf, en, pins_out};
 `else
     wire [14:0] observed = {count, done, ovf, en};
 `endif
