@@ -4,14 +4,11 @@
 # Included by the project Makefile, so every path is relative to the root.
 
 IVERILOG       ?= iverilog
-VVP            ?= vvp
 NGSPICE        ?= ngspice
 
 LOGIC_DIR      := build/logic
 LOGIC_RTL      := logic/ilivet_ctrl.sv
-LOGIC_BENCH    := logic/tb_ilivet_ctrl.sv
 LOGIC_COSIM    := $(LOGIC_DIR)/ilivet_ctrl.vvp
-LOGIC_TB       := $(LOGIC_DIR)/tb_ilivet_ctrl.vvp
 
 .PHONY: logic logic-bench convert-stub
 
@@ -25,14 +22,10 @@ $(LOGIC_COSIM): $(LOGIC_RTL)
 	$(IVERILOG) -g2012 -DILIVET_COSIM -s ilivet_ctrl_cosim -o $@ $<
 
 # ------------------------------------------------------------------------------
-# Self-checking testbench
+# Self-checking testbenches, as sign-off runs them
 # ------------------------------------------------------------------------------
-$(LOGIC_TB): $(LOGIC_RTL) $(LOGIC_BENCH)
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -DILIVET_COSIM -s tb_ilivet_ctrl -o $@ $(LOGIC_RTL) $(LOGIC_BENCH)
-
-logic-bench: $(LOGIC_TB)
-	cd $(LOGIC_DIR) && $(VVP) -n tb_ilivet_ctrl.vvp
+logic-bench:
+	python3 benches/logic.py
 
 # ------------------------------------------------------------------------------
 # One conversion with a stand-in clock for the core

@@ -84,6 +84,7 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 |---|---|
 | `make convert` | One whole conversion at tt, printing the count |
 | `make curves` | The VCO's transfer curve at tt, slow and fast, plotted into `doc/vco_transfer.png` (outside CI) |
+| `make logic-bench` | Both testbenches of the conversion logic, as sign-off runs them, printing failures, unknown outputs and checks |
 | `make layout` | Draws the generator, the sensing stage and the follower into `build/gds/` |
 | `make test` | Builds the logic, runs `signoff run` on each configuration in `signoff/`, runs pytest and prints `signoff/pending` |
 
@@ -93,7 +94,7 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 |---|---|
 | `cells/` | One SPICE subcircuit a block, and `ilivet_core.spice`, which wires them with estimated net loads |
 | `benches/` | Decks and command benches, with their measurement code |
-| `logic/` | `ilivet_ctrl.sv`, its testbench and its build rules |
+| `logic/` | `ilivet_ctrl.sv`, its two testbenches (one around the real-number model) and its build rules |
 | `layout/` | `draw.py`, the klayout.db script of the drawn blocks, and `plot.py` for their pictures |
 | `signoff/` | `ilivet.toml`, the locked `ilivet.limits.toml`, one configuration for each drawn block, `pending`, and in `crossings/` and `curves/` the configurations of runs outside CI |
 | `tests/` | pytest, with `cases/` for inputs written here |
