@@ -1,0 +1,4 @@
+# ==============================================================================
+# padding.tcl   Tie-cell padding before legalisation
+# ==============================================================================
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
