@@ -10,6 +10,7 @@ all: build
 
 include logic/Makefile.inc
 include layout/Makefile.inc
+include flow/Makefile.inc
 
 build: logic layout
 
