@@ -24,6 +24,7 @@ module ilivet_model #(
     parameter real DROP_LEVEL_V       = 1.15,
     parameter real FOLLOWER_GAIN      = 2.5,      // V/V
     parameter real FOLLOWER_CURVE     = 0.0,      // 1/V
+    parameter real FOLLOWER_CUBIC     = 0.0,      // 1/V^2
     parameter real FOLLOWER_TEMP      = 0.0,      // V/K
     parameter real FOLLOWER_TEMP_CURVE   = 0.0,   // V/K^2
     parameter real FOLLOWER_SUPPLY    = 0.0,      // V/V
@@ -33,6 +34,7 @@ module ilivet_model #(
     parameter real FREQ_LEVEL_MHZ     = 250.0,
     parameter real VCO_GAIN           = 1.6,      // 1/V
     parameter real VCO_CURVE          = 0.0,      // 1/V^2
+    parameter real VCO_CUBIC          = 0.0,      // 1/V^3
     parameter real VCO_TEMP           = 0.0,      // 1/K
     parameter real VCO_TEMP_CURVE     = 0.0,      // 1/K^2
     parameter real VCO_SUPPLY         = 0.0,      // 1/V
@@ -53,6 +55,9 @@ module ilivet_model #(
     output logic CK4
 );
 
+    // -------------------------------------------------------------------------
+    // Transfer
+    // -------------------------------------------------------------------------
     real shift_v;
     real temp_k;
     real supply_v;
@@ -60,33 +65,29 @@ module ilivet_model #(
     real drop_v;
     real drop_step;
 
-    // -------------------------------------------------------------------------
-    // Transfer
-    // -------------------------------------------------------------------------
-    // A model, not logic: plain always @* keeps real variables legal
-    always @* begin
-        shift_v  = SHIFT_MV * 1.0e-3;
-        temp_k   = TEMP_C - TEMP_REF_C;
-        supply_v = VDD_V - VDD_REF_V;
+    assign shift_v  = SHIFT_MV * 1.0e-3;
+    assign temp_k   = TEMP_C - TEMP_REF_C;
+    assign supply_v = VDD_V - VDD_REF_V;
 
-        VA_V = VA_LEVEL_V
-             + SENSE_GAIN * shift_v   + SENSE_CURVE        * shift_v  * shift_v
-             + SENSE_TEMP * temp_k    + SENSE_TEMP_CURVE   * temp_k   * temp_k
-             + SENSE_SUPPLY * supply_v + SENSE_SUPPLY_CURVE * supply_v * supply_v;
+    assign VA_V = VA_LEVEL_V
+                + SENSE_GAIN   * shift_v  + SENSE_CURVE        * shift_v  * shift_v
+                + SENSE_TEMP   * temp_k   + SENSE_TEMP_CURVE   * temp_k   * temp_k
+                + SENSE_SUPPLY * supply_v + SENSE_SUPPLY_CURVE * supply_v * supply_v;
 
-        va_step = VA_V - VA_LEVEL_V;
-        drop_v  = DROP_LEVEL_V
-                + FOLLOWER_GAIN * va_step    + FOLLOWER_CURVE        * va_step  * va_step
-                + FOLLOWER_TEMP * temp_k     + FOLLOWER_TEMP_CURVE   * temp_k   * temp_k
-                + FOLLOWER_SUPPLY * supply_v + FOLLOWER_SUPPLY_CURVE * supply_v * supply_v;
-        PSENSE_V = VDD_V - drop_v;
+    assign va_step = VA_V - VA_LEVEL_V;
+    assign drop_v  = DROP_LEVEL_V
+                   + FOLLOWER_GAIN   * va_step  + FOLLOWER_CURVE        * va_step  * va_step
+                   + FOLLOWER_CUBIC  * va_step  * va_step * va_step
+                   + FOLLOWER_TEMP   * temp_k   + FOLLOWER_TEMP_CURVE   * temp_k   * temp_k
+                   + FOLLOWER_SUPPLY * supply_v + FOLLOWER_SUPPLY_CURVE * supply_v * supply_v;
+    assign PSENSE_V = VDD_V - drop_v;
 
-        drop_step = drop_v - DROP_LEVEL_V;
-        FREQ_MHZ  = FREQ_LEVEL_MHZ * $exp(
-                      VCO_GAIN * drop_step + VCO_CURVE        * drop_step * drop_step
-                    + VCO_TEMP * temp_k    + VCO_TEMP_CURVE   * temp_k    * temp_k
-                    + VCO_SUPPLY * supply_v + VCO_SUPPLY_CURVE * supply_v  * supply_v);
-    end
+    assign drop_step = drop_v - DROP_LEVEL_V;
+    assign FREQ_MHZ  = FREQ_LEVEL_MHZ * $exp(
+                         VCO_GAIN   * drop_step + VCO_CURVE        * drop_step * drop_step
+                       + VCO_CUBIC  * drop_step * drop_step * drop_step
+                       + VCO_TEMP   * temp_k    + VCO_TEMP_CURVE   * temp_k    * temp_k
+                       + VCO_SUPPLY * supply_v  + VCO_SUPPLY_CURVE * supply_v  * supply_v);
 
     // -------------------------------------------------------------------------
     // Gated ring

@@ -45,13 +45,13 @@ def printed_values(text):
 # ------------------------------------------------------------------------------
 # Self-checking testbench
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("cosim_top", [True, False], ids=["with-cosim-top", "core-only"])
-def test_bench_passes(tmp_path, cosim_top):
+# The row logic_bench runs the bench with the co-simulation top; this is the
+# build without it, as synthesis reads the RTL.
+def test_bench_passes_without_the_cosim_top(tmp_path):
     need("iverilog")
     need("vvp")
     compiled = tmp_path / "tb_ilivet_ctrl.vvp"
-    defines = ["-DILIVET_COSIM"] if cosim_top else []
-    subprocess.run(["iverilog", "-g2012", *defines, "-s", "tb_ilivet_ctrl", "-o", str(compiled), str(RTL), str(BENCH)],
+    subprocess.run(["iverilog", "-g2012", "-s", "tb_ilivet_ctrl", "-o", str(compiled), str(RTL), str(BENCH)],
                    check=True, capture_output=True, text=True, timeout=120)
     run = subprocess.run(["vvp", "-n", str(compiled)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
     log = run.stdout + run.stderr
