@@ -37,8 +37,9 @@ convert: build
 
 # datasheet curves, outside CI
 curves: build
-	signoff sim signoff/curves/ilivet_curves.toml vco_curve shift --corner tt,slow,fast -j 6 --out build/curves
+	signoff sim signoff/curves/ilivet_curves.toml vco_curve shift model_sweep --corner tt,slow,fast -j 6 --out build/curves
 	python3 doc/plot_vco_curve.py build/curves doc/vco_transfer.png
+	python3 doc/plot_model_curves.py build/curves doc/model_count.png doc/model_environment.png
 
 pending:
 	@echo "== signoff/pending"
