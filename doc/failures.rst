@@ -474,3 +474,56 @@ during that point only, and its window opens after 0.3 µs instead of 1 µs. At 
 from EN had not settled at 1.0 µs (PSENSE 1.8 mV away from the operating point at -30 mV), which the
 ``wake`` row also shows. With a 1.0 µs settling time instead of 0.3 µs the figures at slow were the same
 to 0.1 mV and 0.1 MHz.
+
+7. Model, logic bench and flow
+==============================
+
+7.1 Quadratic VCO transfer in the model
+---------------------------------------
+
+The first fit took ln f as a quadratic in VDD - PSENSE over the block runs at -45, -15, +15 and +45 mV.
+At tt it put the model 1.56 % above the core at -30 mV (135.72 against 133.63 MHz), while VA and
+PSENSE agreed within 0.35 mV. The residuals at the four fit points alternated in sign, because the
+ring's transfer bends both ways over the range. A cubic term through the four points brought the
+error at -30 mV to 0.72 % (134.59 MHz, ``signoff sim`` of ``model`` at tt).
+
+7.2 Temperature terms extrapolated from the middle of the range
+---------------------------------------------------------------
+
+The first fit took each block's temperature terms from runs at 17.5 and 52.5 °C and extrapolated them
+to the ends. At fast, whose own temperature is 70 °C, the model read 152.1 MHz at 0 °C against the
+core's 157.2 MHz (3.24 %, row missed). The ring's temperature curve at a fixed input is not quadratic
+over 0 to 70 °C. The temperature and supply terms now come from the ends of each range, or from its
+middle and far end where the corner sits on an end. They are taken at -15 and +15 mV and averaged, so
+the agreement points at zero shift are still points that the fit never used. The error at fast fell to
+1.15 %.
+
+7.3 Follower curvature at slow, +30 mV
+--------------------------------------
+
+With a quadratic follower the model's PSENSE at slow, +30 mV was 7.5 mV off the core, where the
+follower's output sink runs out of headroom (the open headroom item). The follower takes a cubic term
+as the ring does, which brought that error to 2.0 mV.
+
+7.4 Model frequency of zero at the first point
+----------------------------------------------
+
+The model first computed its chain in an ``always @*`` block. When the first point equalled the
+inputs' initial values, no input changed, the block never ran, and the ring stopped the run with a
+frequency of 0 MHz. The chain is now written as continuous assignments, which Icarus evaluates at
+time zero.
+
+7.5 Counter carry chain at the slow Liberty corner
+--------------------------------------------------
+
+With the platform's adder map, Yosys built the 12-bit counter's carry as a chain of eleven half
+adders, and the CK4 domain missed setup by 1.607 ns at the slow corner after the flow's own repair
+(CK4 at 4.07 ns). The flow's configuration clears ADDER_MAP_FILE, so that ABC maps the adder, and the
+worst slack at slow became 0.397 ns, set by hold. The RTL did not change.
+
+7.6 Unknown-output watch narrower than the outputs
+--------------------------------------------------
+
+The first logic bench compared 28 bits of a 30-bit concatenation in its unknown-output watch, so
+COUNT[11:10] was never watched. The watch now covers every output of the controller and of the
+co-simulation top.
