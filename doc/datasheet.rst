@@ -145,6 +145,75 @@ Two inverters restore the ring's edges. Two static toggle flip-flops of clocked-
 with clocked keepers divide by 4. The prescaler has no reset, and its starting phase moves the count
 by at most one.
 
+4.6 Conversion logic (ilivet_ctrl)
+-----------------------------------
+
+The controller is a five-state sequencer (idle, wake, window, drain, capture) on CLK with a 12-bit
+saturating counter on CK4. RST_N is asserted asynchronously and released through two flip-flops. The
+window enters the CK4 domain through two flip-flops, and the counter's clear is released only while
+the window is closed. COUNT and OVF are sampled in the CLK domain eight cycles after the window
+closes, when CK4 has stopped. The logic is synthesisable SystemVerilog and is taken through
+OpenROAD's stock flow on sky130hd by ``flow/run.sh``, with CLK at 20 ns and CK4 at 4.07 ns, which is
+the specification's highest VCO frequency of 818 MHz divided by 4, with 20 % margin. The three
+crossings are constrained as the synchronisers that they are. The flow's figures are in section 5.5.
+
+4.7 Real-number model (ilivet_model)
+------------------------------------
+
+``model/ilivet_model.sv`` maps the pair's threshold shift s, the temperature T and the supply VDD to
+the CKV frequency through the three block curves below, each with first and second order terms in
+ΔT = T - TEMP_REF_C and ΔV = VDD - VDD_REF_V, the corner that the fit was made at.
+
+.. list-table:: Model equations
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Curve
+   * - Sensing stage
+     - VA = VA_LEVEL_V + SENSE_GAIN·s + SENSE_CURVE·s² + SENSE_TEMP·ΔT + SENSE_TEMP_CURVE·ΔT² +
+       SENSE_SUPPLY·ΔV + SENSE_SUPPLY_CURVE·ΔV²
+   * - Follower
+     - D = VDD - PSENSE = DROP_LEVEL_V + FOLLOWER_GAIN·a + FOLLOWER_CURVE·a² + FOLLOWER_CUBIC·a³ +
+       the follower's ΔT and ΔV terms, with a = VA - VA_LEVEL_V
+   * - Converter and ring
+     - f = FREQ_LEVEL_MHZ · exp(VCO_GAIN·d + VCO_CURVE·d² + VCO_CUBIC·d³ + the VCO's ΔT and ΔV
+       terms), with d = D - DROP_LEVEL_V
+
+The ring starts START_NS after EN rises and stops within half a period of EN falling. A ripple
+divide-by-4 without reset gives CK4, which clocks ``ilivet_ctrl`` as in the circuit. The follower and
+the ring take a cubic term because their curves bend both ways over the reading range (design
+failures, sections 7.1 and 7.3). The defaults are the architecture's budget targets, and every use in
+sign-off sets all of them from a fit.
+
+The ``model`` bench makes the fit at each corner from two block runs on the netlists that sign-off
+gives it, with nothing typed in from an earlier run. The first run is the generator and the sensing
+stage, loaded by the follower, and gives VA. The second drives the follower at each of those VA levels
+through 100 kΩ and loads it with the VCO, the generator and the prescaler, and gives VDD - PSENSE and
+the CKV frequency. The levels, gains and curvatures come from -45, -15, +15 and +45 mV at the
+corner's own temperature and supply. Each block's temperature and supply terms come from the two ends
+of the range (the middle and the far end where the corner sits on an end), each the mean of runs at
+-15 and +15 mV, so that the first-order cross term of shift and environment cancels at zero shift.
+The bench then runs the whole core, as the ``shift`` bench does, at points that the fit did not use,
+and runs the model at the same points in Icarus. The points are in the next table.
+
+.. list-table:: Fit and agreement points
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Corner
+     - Fit points (block runs)
+     - Agreement points (whole core)
+   * - tt, 27 °C, 1.8 V
+     - -45, -15, +15, +45 mV; ±15 mV at 0 and 70 °C; ±15 mV at 1.62 and 1.98 V
+     - -30, 0, +30 mV; 0 mV at 0 and 70 °C; 0 mV at 1.62 and 1.98 V
+   * - slow, 0 °C, 1.62 V
+     - -45, -15, +15, +45 mV; ±15 mV at 35 and 70 °C; ±15 mV at 1.8 and 1.98 V
+     - -30, 0, +30 mV; 0 mV at 70 °C; 0 mV at 1.98 V
+   * - fast, 70 °C, 1.98 V
+     - -45, -15, +15, +45 mV; ±15 mV at 0 and 35 °C; ±15 mV at 1.62 and 1.8 V
+     - -30, 0, +30 mV; 0 mV at 0 °C; 0 mV at 1.62 V
+
 5. Characteristics
 ==================
 
@@ -626,8 +695,18 @@ project's own rows, and ``signoff run`` judges them at tt, slow (ss, 1.62 V, 0 �
      - Core with 30 fixed-seed samples at tt, the pair set back to its drawn threshold. Each block's
        share is read with its own draw and every other device at its nominal delvto, from CKV for
        the VCO and from PSENSE at operating points for the blocks ahead of it
+   * - model
+     - Block runs at the fit points, the model's fit, and the core against the model at the
+       agreement points (section 4.7). Largest frequency error, and the model's counts per mV
    * - logic
-     - Reset test and self-checking bench of the logic in Icarus
+     - Two self-checking benches in Icarus, both with the co-simulation top. One drives the logic
+       from behavioural CK4 sources and holds the reset test. The other runs it around the model
+       over shift, temperature and supply, with START held high and repeated, a reset in every
+       state, a saturating ring and a ring that stops. Failed checks and unknown outputs
+   * - flow
+     - The stock OpenROAD flow on sky130hd, then OpenSTA at the slow and the fast Liberty corner
+       with the routed parasitics and a 5 % derate. Route, antenna and unrouted-net violations and
+       the worst slack at each corner
 
 The ``shift``, ``temp``, ``supply`` and ``mismatch`` benches judge steady figures, so each transient
 starts from the operating point with EN high and reads CKV over 0.5 µs after 0.3 µs. The start from

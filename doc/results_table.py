@@ -36,11 +36,21 @@ def benches():
 
 
 def source(row, netlist, bench_table):
-    """signoff says 'configured' where a bench's netlists are the configured ones: RTL for the logic, else every block drawn."""
-    if netlist != "configured":
-        return netlist
-    bench = bench_table.get(row["figure"].split(".")[0], {})
-    return "RTL" if "no_corners" in bench else "extracted"
+    """Where a row's figure comes from, in the datasheet's words.
+
+    signoff says 'configured' where a bench's netlists are the configured ones: RTL for the logic, else
+    every block drawn. The model's rows and the flow's are named for what they judge.
+    """
+    bench = row["figure"].split(".")[0]
+    if netlist == "configured":
+        netlist = "RTL" if "no_corners" in bench_table.get(bench, {}) else "extracted"
+    if row["name"] == "model_counts":
+        return "model"
+    if row["name"] == "model_agreement":
+        return f"model against {netlist}"
+    if bench == "flow":
+        return "routed logic"
+    return netlist
 
 
 def pending_keys():

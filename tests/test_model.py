@@ -183,3 +183,32 @@ def test_model_counts_its_frequency(tmp_path):
     assert abs(results[0]["count"] - 1000) <= 1
     assert results[1]["f_mhz"] == pytest.approx(400.0)
     assert abs(results[1]["count"] - 2000) <= 1
+
+
+# ------------------------------------------------------------------------------
+# Sweep
+# ------------------------------------------------------------------------------
+import model_sweep  # noqa: E402
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_linearity_of_a_straight_count(sign):
+    shifts = list(range(-5, 6))
+    slope, deviation, smallest = model_sweep.linearity(shifts, [1000 + sign * 10 * shift for shift in shifts])
+    assert slope == pytest.approx(10 * sign)
+    assert deviation == pytest.approx(0, abs=1e-9)
+    assert smallest == pytest.approx(10)
+
+
+def test_linearity_sees_a_count_that_turns_back():
+    shifts = [-2, -1, 0, 1, 2]
+    slope, deviation, smallest = model_sweep.linearity(shifts, [100, 90, 120, 130, 140])
+    assert slope > 0 and smallest == -10
+    assert deviation == pytest.approx(max(abs(c - (slope * s + 116)) for s, c in zip(shifts, [100, 90, 120, 130, 140])), rel=1e-6)
+
+
+@pytest.mark.parametrize("shifts, counts", [([0, 1], [1, 2]), ([0, 2, 1], [1, 2, 3]), ([0, 1, 2], [5, 5, 5]),
+                                            ([0, 1, 2], [1, 2])])
+def test_linearity_refuses_bad_sweeps(shifts, counts):
+    with pytest.raises(measure.MeasureError):
+        model_sweep.linearity(shifts, counts)
