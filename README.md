@@ -24,9 +24,10 @@ every analog block.
 The table holds the figures of the sign-off run named in its first line, worst case at each corner
 (tt: 1.8 V, 27 °C; slow: ss, 1.62 V, 0 °C; fast: ff, 1.98 V, 70 °C). The generator, the sensing stage
 and the follower are drawn, and every bench simulates their extracted netlists. The VCO and the
-prescaler are still schematics with estimated wire loads, and the model does not exist yet. The source
-column says what signoff reports for each row, which is schematic while any block of the row's bench
-is one. A row marked open is in `signoff/pending` with its reason, and
+prescaler are still schematics with estimated wire loads. The source column says what signoff reports
+for each row, which is schematic while any block of the row's bench is one. The model's counts come
+from the real-number model, its agreement compares the model with the core's transistors, and the flow's
+rows come from the routed logic. A row marked open is in `signoff/pending` with its reason, and
 a stretch row gates nothing. The rows after `mismatch_stretch` are the project's own.
 
 <!-- results begin -->
