@@ -15,7 +15,7 @@ BENCHES = {
     "tb_ilivet_ctrl": [RTL, ROOT / "logic" / "tb_ilivet_ctrl.sv"],
     "tb_ilivet": [RTL, ROOT / "model" / "ilivet_model.sv", ROOT / "logic" / "tb_ilivet.sv"],
 }
-DEFINES = ["-DILIVET_COSIM"]
+DEFINES = ["-DILIVET_COSIM", f"-I{ROOT / 'logic'}"]
 COMPILE_SECONDS = 120
 RUN_SECONDS = 600
 SHOWN_FAILURES = 10

@@ -51,7 +51,7 @@ def test_bench_passes_without_the_cosim_top(tmp_path):
     need("iverilog")
     need("vvp")
     compiled = tmp_path / "tb_ilivet_ctrl.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "tb_ilivet_ctrl", "-o", str(compiled), str(RTL), str(BENCH)],
+    subprocess.run(["iverilog", "-g2012", f"-I{RTL.parent}", "-s", "tb_ilivet_ctrl", "-o", str(compiled), str(RTL), str(BENCH)],
                    check=True, capture_output=True, text=True, timeout=120)
     run = subprocess.run(["vvp", "-n", str(compiled)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
     log = run.stdout + run.stderr
