@@ -89,9 +89,9 @@ def enable_held(vdd, source="ven"):
     return f"alter {source} dc = {vdd:g}"
 
 
-def transient(stop, save):
-    lines = [f"save {' '.join(save)}", f"tran {STEP:g} {stop:g}"]
-    return lines
+def transient(stop, save, step_limit=None):
+    limit = f" 0 {step_limit:g}" if step_limit else ""
+    return [f"save {' '.join(save)}", f"tran {STEP:g} {stop:g}{limit}"]
 
 
 def log_errors(text):
@@ -138,9 +138,9 @@ SAVED = {"ckv": "v(xcore.ckv)", "ck4": "v(ck4)", "psense": "v(xcore.psense)", "v
          "supply": "i(vsup)"}
 
 
-def point_lines(index, stop):
+def point_lines(index, stop, step_limit=None):
     names = list(SAVED)
-    return transient(stop, [SAVED[name] for name in names]) + \
+    return transient(stop, [SAVED[name] for name in names], step_limit) + \
         [f"wrdata point{index}.dat {' '.join(SAVED[name] for name in names)}"], names
 
 
@@ -245,18 +245,19 @@ def read_probes(log, index, names, ratio_groups, margin):
     return ratios, least
 
 
-def run_points(cells, points, name, stop=None, probes=False):
+def run_points(cells, points, name, stop=None, probes=False, options=OPTIONS, step_limit=None):
     """Core at each point (shift in mV, and optionally temp and vdd), in one ngspice run.
 
     Returns the kit delvto of each pair device and one result a point. With probes, each result
-    also holds the mirror ratios and the smallest saturation margin of the chain.
+    also holds the mirror ratios and the smallest saturation margin of the chain. Options and
+    step_limit replace the benches' integration settings, for the fine-step check.
     """
     stop = SETTLE + WINDOW if stop is None else stop
     devices = pair(cells["netlist"])
     netlist_text = Path(cells["netlist"]).read_text()
     ratio_groups, margin = probe_devices(netlist_text) if probes else ([], [])
     probe_names = None
-    control = [".control", "set num_threads=1", OPTIONS] + read_base(devices)
+    control = [".control", "set num_threads=1", options] + read_base(devices)
     names = None
     for index, point in enumerate(points):
         if point.get("temp") is not None:
@@ -264,7 +265,7 @@ def run_points(cells, points, name, stop=None, probes=False):
         vdd = point.get("vdd", cells["vdd"])
         control += [f"alter vsup dc = {vdd:g}", enable_held(vdd)]
         control += shift_lines(devices, point.get("shift", 0))
-        lines, names = point_lines(index, stop)
+        lines, names = point_lines(index, stop, step_limit)
         if probes:
             saves, measures, probe_names = probe_lines(index, ratio_groups, margin, stop - WINDOW, stop)
             lines = [lines[0] + " " + " ".join(saves)] + lines[1:2] + measures + lines[2:]
