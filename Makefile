@@ -4,7 +4,7 @@
 SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff pytest convert curves pending clean
+.PHONY: all build test signoff pytest convert curves step-check pending clean
 
 all: build
 
@@ -40,6 +40,13 @@ curves: build
 	signoff sim signoff/curves/ilivet_curves.toml vco_curve shift model_sweep --corner tt,slow,fast -j 6 --out build/curves
 	python3 doc/plot_vco_curve.py build/curves doc/vco_transfer.png
 	python3 doc/plot_model_curves.py build/curves doc/model_count.png doc/model_environment.png
+
+# bench integration settings against a 20 ps step at one corner, outside CI
+STEP_CORNER ?= tt
+STEP_CONFIG := $(if $(filter sf fs,$(STEP_CORNER)),signoff/curves/ilivet_skew_steps.toml,signoff/curves/ilivet_steps.toml)
+
+step-check: layout
+	signoff sim $(STEP_CONFIG) step_check --corner $(STEP_CORNER) --out build/step_check/$(STEP_CORNER)
 
 pending:
 	@echo "== signoff/pending"

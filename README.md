@@ -85,6 +85,7 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 |---|---|
 | `make convert` | One whole conversion at tt, printing the count |
 | `make curves` | The VCO's transfer curve and the model's count against shift, temperature and supply at tt, slow and fast, plotted into `doc/` (outside CI) |
+| `make step-check` | The core at -30, 0 and +30 mV with the benches' integration settings and with a 20 ps step limit at reltol = 1e-4, at the corner `STEP_CORNER` (tt, slow, fast, sf or fs, default tt), printing both frequencies and their difference in % and in mV of threshold (outside CI) |
 | `make logic-bench` | Both testbenches of the conversion logic, as sign-off runs them, printing failures, unknown outputs and checks |
 | `make flow` | Takes the conversion logic through the stock OpenROAD flow into `build/flow/` and times it at slow and fast |
 | `make layout` | Draws the generator, the sensing stage and the follower into `build/gds/` |
@@ -100,6 +101,6 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 | `model/` | `ilivet_model.sv`, the real-number model of the analog chain, and a runner of its conversions at listed points |
 | `flow/` | Settings, constraints, hooks and timing script of the conversion logic in the stock OpenROAD flow, and its run script |
 | `layout/` | `draw.py`, the klayout.db script of the drawn blocks, and `plot.py` for their pictures |
-| `signoff/` | `ilivet.toml`, the locked `ilivet.limits.toml`, one configuration for each drawn block, `pending`, and in `crossings/` and `curves/` the configurations of runs outside CI |
+| `signoff/` | `ilivet.toml`, the locked `ilivet.limits.toml`, `ilivet_skew.toml` for the core at sf and fs, one configuration for each drawn block, `pending`, and in `crossings/` and `curves/` the configurations of runs outside CI |
 | `tests/` | pytest, with `cases/` for inputs written here |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `failures.rst`, and the generators of the results table and the plots |
