@@ -86,12 +86,35 @@ def rising_edges(time, value, threshold, hysteresis=0.1):
     return np.array(edges)
 
 
+# A steady ring's periods differ by well under 1 %, so a period more than 25 %
+# from the median is a dropped edge (twice the median) or a doubled one (half
+# or less), never the ring. The margin leaves room for edge interpolation
+# between coarse time points.
+PERIOD_TOLERANCE = 0.25
+
+
+def check_periods(edges, where):
+    """Fail when any period between the edges lies beyond PERIOD_TOLERANCE of their median."""
+    periods = np.diff(edges)
+    median = np.median(periods)
+    if not median > 0:
+        raise MeasureError(f"no positive median period {where}")
+    deviation = np.abs(periods / median - 1)
+    far = np.nonzero(deviation > PERIOD_TOLERANCE)[0]
+    if far.size:
+        worst = far[np.argmax(deviation[far])]
+        raise MeasureError(f"{far.size} of {periods.size} periods {where} lie over {PERIOD_TOLERANCE:.0%} from their "
+                           f"median of {median:.4g} s, the worst {periods[worst]:.4g} s from {edges[worst]:.4g} s "
+                           f"(a dropped or doubled edge)")
+
+
 def frequency(time, value, threshold, start, stop, least_edges=5):
-    """Mean frequency from the rising edges between start and stop."""
+    """Mean frequency from the rising edges between start and stop, which must be evenly spaced."""
     edges = rising_edges(time, value, threshold)
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < least_edges:
         raise MeasureError(f"{edges.size} rising edges between {start:g} and {stop:g} s, need {least_edges}")
+    check_periods(edges, f"between {start:g} and {stop:g} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -114,6 +137,8 @@ def settling_time(time, value, threshold, reference, tolerance=0.01, final_from=
     late = edges[:-1] >= start
     if np.count_nonzero(late) < 4:
         raise MeasureError("too few periods to set the final frequency")
+    first = np.argmax(late)
+    check_periods(edges[first:], f"after {start:g} s")
     final = np.count_nonzero(late) / np.sum(periods[late])
     outside = np.nonzero(np.abs(1 / periods / final - 1) > tolerance)[0]
     if outside.size == 0:

@@ -14,7 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
+sys.path.insert(0, str(CASES))
+
 import measure  # noqa: E402
+import record_ckv  # noqa: E402
 import temp  # noqa: E402
 
 
@@ -22,6 +25,15 @@ def square(frequency, stop, step=5e-12, duty=0.5, phase=0.0):
     time = np.arange(0, stop, step)
     cycle = (time * frequency + phase) % 1.0
     return time, np.where(cycle < duty, 1.8, 0.0)
+
+
+def ring(edges, high=2e-9, step=5e-12):
+    """A 1.8 V pulse of width high from each rising edge, over 20 ns past the last."""
+    time = np.arange(0, edges[-1] + 20e-9, step)
+    value = np.zeros_like(time)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + high)] = 1.8
+    return time, value
 
 
 # ------------------------------------------------------------------------------
@@ -83,6 +95,67 @@ def test_frequency_no_edges():
         measure.frequency(time, np.full_like(time, 1.8), 0.9, 0, 1e-6)
 
 
+def test_frequency_uneven_ring_within_tolerance():
+    # periods of 4 ns with every fifth 10 % long: 100 edges over 396 periods' worth of 4 ns
+    periods = np.tile([4e-9, 4e-9, 4e-9, 4e-9, 4.4e-9], 20)
+    edges = np.concatenate([[10e-9], 10e-9 + np.cumsum(periods)])
+    time, value = ring(edges)
+    assert measure.frequency(time, value, 0.9, 5e-9, 500e-9) == pytest.approx(100 / (edges[-1] - edges[0]), rel=1e-4)
+
+
+@pytest.mark.parametrize("missing", [3, 40])
+def test_frequency_dropped_edge(missing):
+    # one pulse of a 250 MHz ring left out, early or late in the window
+    edges = np.delete(10e-9 + 4e-9 * np.arange(50), missing)
+    time, value = ring(edges)
+    with pytest.raises(measure.MeasureError, match="dropped or doubled"):
+        measure.frequency(time, value, 0.9, 5e-9, 220e-9)
+
+
+@pytest.mark.parametrize("extra", [4, 44])
+def test_frequency_doubled_edge(extra):
+    # a glitch through the threshold 1.2 ns into one period adds a rising edge
+    edges = 10e-9 + 4e-9 * np.arange(50)
+    time, value = ring(np.sort(np.append(edges, edges[extra] + 1.2e-9)), high=0.6e-9)
+    with pytest.raises(measure.MeasureError, match="dropped or doubled"):
+        measure.frequency(time, value, 0.9, 5e-9, 220e-9)
+
+
+@pytest.mark.parametrize("ratio, fails", [(1.2, False), (0.8, False), (1.3, True), (0.7, True), (2.0, True),
+                                          (0.5, True)])
+def test_check_periods_tolerance(ratio, fails):
+    periods = np.full(20, 5e-9)
+    periods[7] *= ratio
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    if fails:
+        with pytest.raises(measure.MeasureError):
+            measure.check_periods(edges, "in the test")
+    else:
+        measure.check_periods(edges, "in the test")
+
+
+def test_frequency_recorded_sf_bench_settings():
+    # the skewed-corner ring read with the benches' integration settings drops edges
+    columns = measure.read_columns(CASES / "ckv_sf_bench.dat", ["ckv"])
+    with pytest.raises(measure.MeasureError, match="dropped or doubled"):
+        measure.frequency(columns["time"], columns["ckv"], 0.9, 0.3e-6, 0.8e-6)
+
+
+def test_frequency_recorded_sf_fine_step():
+    columns = measure.read_columns(CASES / "ckv_sf_fine.dat", ["ckv"])
+    frequency = measure.frequency(columns["time"], columns["ckv"], 0.9, 0.3e-6, 0.8e-6)
+    assert 93e6 <= frequency <= 95e6
+
+
+def test_recorded_case_reduction_keeps_edges():
+    # a 300 MHz sine sampled every 5 ps, and its points around the crossings alone
+    time = np.arange(0, 100e-9, 5e-12)
+    value = 0.9 + 0.9 * np.sin(2 * np.pi * 300e6 * time)
+    reduced = record_ckv.crossing_points(time, value, [0.8, 0.9])
+    assert reduced[0].size < time.size / 20
+    assert np.array_equal(measure.rising_edges(*reduced, 0.9), measure.rising_edges(time, value, 0.9))
+
+
 def test_count_edges_and_prescale():
     time, fast = square(400e6, 1e-6)
     _, slow = square(100e6, 1e-6)
@@ -100,6 +173,17 @@ def test_settling_time_known():
     value = np.where(phase % 1.0 < 0.5, 1.8, 0.0)
     settle = measure.settling_time(time, value, 0.9, 0.0, tolerance=0.01, final_from=1.0e-6)
     assert settle == pytest.approx(tau * math.log(10), abs=5e-9)
+
+
+def test_settling_time_dropped_edge_in_final_stretch():
+    # the 300 MHz ring of the known case with one pulse left out after 1.2 us
+    step, stop, tau = 2e-12, 1.5e-6, 100e-9
+    time = np.arange(0, stop, step)
+    frequency = 300e6 * (1 - 0.1 * np.exp(-time / tau))
+    phase = np.cumsum(frequency) * step
+    value = np.where((phase % 1.0 < 0.5) & (np.floor(phase) != 370), 1.8, 0.0)
+    with pytest.raises(measure.MeasureError, match="dropped or doubled"):
+        measure.settling_time(time, value, 0.9, 0.0, tolerance=0.01, final_from=1.0e-6)
 
 
 def test_level_settling_time_known():
