@@ -50,13 +50,14 @@ def main():
         for shift, value in zip(SHIFTS_MV, frequencies or []):
             bench.figure(f"f_{label}_{tag(shift)}_mhz", value / 1e6)
 
+    if fine_hz:
+        bench.figure("fine_slope_pct_mv", measure.slope_pct_per_mv(SHIFTS_MV, fine_hz))
     failed = [f"{label} run: {error}" for label, error in (("bench", bench_error), ("fine", fine_error)) if error]
     if failed:
         raise measure.MeasureError("; ".join(failed))
 
     # differences, referred through the fine slope
-    slope, rows = compare(SHIFTS_MV, bench_hz, fine_hz)
-    bench.figure("fine_slope_pct_mv", slope)
+    _, rows = compare(SHIFTS_MV, bench_hz, fine_hz)
     bench.figure("bench_slope_pct_mv", measure.slope_pct_per_mv(SHIFTS_MV, bench_hz))
     for row in rows:
         bench.figure(f"diff_{tag(row['shift'])}_pct", row["pct"])

@@ -54,4 +54,6 @@ def test_failed_run_fails(monkeypatch, capsys, failing):
 
     # the other run's figures are still printed
     other = "fine" if failing == "step_bench" else "bench"
-    assert f"f_{other}_0_mhz = 100" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert f"f_{other}_0_mhz = 100" in printed
+    assert ("fine_slope_pct_mv = 0.333333" in printed) == (failing == "step_bench")
