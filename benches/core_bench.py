@@ -172,7 +172,7 @@ RATIOS = [
     ("sense_ns_nb", "ilivet_sense", ["xcore", "xsense"], ("S1", "NB"), ("NB", "NB"), 2),
     ("sense_pair_a_b", "ilivet_sense", ["xcore", "xsense"], ("X", "GA"), ("VA", "VA"), 1),
     ("bias_p1_p0", "ilivet_bias", ["xcore", "xbias"], ("VBP", "VBP"), ("VN", "VBP"), 1),
-    ("bias_pc_p0", "ilivet_bias", ["xcore", "xbias"], ("VCAS", "VBP"), ("VN", "VBP"), 1),
+    ("bias_pc_p0", "ilivet_bias", ["xcore", "xbias"], ("VCAS", "VBP"), ("VN", "VBP"), 1 / 3),
 ]
 
 # Saturation margin is judged on the static devices of the signal chain: gates

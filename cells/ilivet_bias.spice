@@ -14,21 +14,40 @@ xnen  ENB  EN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=1  ad=0.145  as=0.145  
 * ------------------------------------------------------------------------------
 * Replica core
 * ------------------------------------------------------------------------------
-* The core current is n*UT*ln(4)/RS, set by two long nfets in weak inversion
-* (about 0.43 uA at tt). Its loop gain is near 0.42 at every corner.
-* N1: 5/1, about 90 nA per square, so the pair of replicas stays in weak inversion
-xn1   VN   VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
-* N2: four N1 units for the ln(4) term; L = 1 keeps VN's pole fast for the wake budget
-xn2a  VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
-xn2b  VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
-xn2c  VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
-xn2d  VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
-* RS: 110 um gives 50 mV across it at tt
-xrs   VR   VSS  VSS sky130_fd_pr__res_high_po_0p35 l=110
+* The unit current is n*UT*ln(4)/RS per core, set by two long nfets in weak
+* inversion (about 0.43 uA at tt). Its loop gain is near 0.42 at every corner.
+* The core is three copies in parallel, so VN and VBP carry three units of gm
+* against the sensing stage's fixed four-unit load on VBP. One copy settled
+* with a 107 ns tail at slow and three give 59 ns, which the wake needs.
+* N1: 5/1, about 90 nA per square, so the replicas stay in weak inversion
+xn1a  VN   VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn1b  VN   VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn1c  VN   VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+* N2: four N1 units a core for the ln(4) term; L = 1 keeps VN's pole fast
+xn2aa VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2ab VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2ac VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2ad VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2ba VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2bb VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2bc VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2bd VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2ca VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2cb VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2cc VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+xn2cd VBP  VN   VR  VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+* RS: one piece for the three cores. 35.99 um is a third of the 110 um of one
+* core once the head and the end length are counted, within 0.12 % in current
+* at every corner from 0 to 70 C.
+xrs   VR   VSS  VSS sky130_fd_pr__res_high_po_0p35 l=35.99
 
-* mirror pair, 4/2 so that VBP leaves P2 and N2 saturated at 1.62 V
-xp0   VN   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xp1   VBP  VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
+* mirror pairs, 4/2 so that VBP leaves P2 and N2 saturated at 1.62 V
+xp0a  VN   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp0b  VN   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp0c  VN   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp1a  VBP  VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp1b  VBP  VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp1c  VBP  VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------
 * Cascode bias
@@ -47,17 +66,23 @@ xnc2e VZ   VZ   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=2  ad=1.16   as=1.16   
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* KICK is pulled up while the core carries no current and then pulls VBP down.
-* Once VN rises, XNK overpowers the pull-up and KICK falls near VSS.
-* pull-up: 0.42/15, about 0.7 uA, the weakest pfet that the ss models accept
-xpk   KICK ENB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-* detector: four N1 units, about 1.7 uA capacity against the pull-up
+* KICK rests at VDD, so the kick pulls VBP down as soon as EN closes its source
+* switch. A pull-up gated by ENB started from VSS, was pulled 0.3 V below it by
+* its own channel charge at EN, and took 0.4 us to reach the kick's threshold
+* at slow with the drawn wiring. KICK draws no current while EN is low, because
+* VN is held at VSS and the kick's source is open.
+* pull-up: 0.42/15, about 0.5 uA, the weakest pfet that the ss models accept
+xpk   KICK VSS  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* detector: four N1 units, about 1.4 uA at slow against the pull-up
 xnka  KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
 xnkb  KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
 xnkc  KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
 xnkd  KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
-* kick: narrow and long, a weak pull on VBP that lets go as soon as KICK falls
-xst   VBP  KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* kick: 0.42/2, lets go within 60 ns of EN at every corner, and the current
+* overshoots by at most 1.7 times at fast. A 0.42/4 kick settled 30 ns later.
+xst   VBP  KICK KS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* source switch, opens the kick while EN is low
+xsw   KS   EN   VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------
 * Off state
@@ -66,6 +91,5 @@ xst   VBP  KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.1218 as=0.1218 
 xoffp VBP  EN   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xoffn VN   ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xoffc VCAS ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xoffk KICK ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 .ends ilivet_bias

@@ -244,19 +244,26 @@ def p(w, l, d, g, s):
 PTAP = ("tap", "p", "VSS")
 NTAP = ("tap", "n", "VDD")
 
+# Three replica cores share one resistor. Each core keeps its N1 between its
+# four N2 units, and the mirror row alternates P0 and P1 of the three cores
+# around the cascode copy PC.
+N1 = n(5, 1, "VN", "VN", "VSS")
+N2 = n(5, 1, "VBP", "VN", "VR")
+CORE = [N2, N2, N1, N2, N2]
+DETECTOR = n(5, 1, "KICK", "VN", "VSS")
+P0 = p(4, 2, "VN", "VBP", "VDD")
+P1 = p(4, 2, "VBP", "VBP", "VDD")
+VZ = n(4, 2, "VZ", "VZ", "VSS")
+
 BIAS = [
-    [("res", 110, "VR", "VSS"), PTAP],
-    [PTAP, n(5, 1, "VBP", "VN", "VR"), n(5, 1, "VBP", "VN", "VR"), n(5, 1, "VN", "VN", "VSS"),
-     n(5, 1, "VBP", "VN", "VR"), n(5, 1, "VBP", "VN", "VR"), PTAP,
-     n(5, 1, "KICK", "VN", "VSS"), n(5, 1, "KICK", "VN", "VSS"), n(5, 1, "KICK", "VN", "VSS"),
-     n(5, 1, "KICK", "VN", "VSS"), PTAP],
-    [PTAP, n(4, 2, "VZ", "VZ", "VSS"), n(4, 2, "VZ", "VZ", "VSS"), n(4, 2, "VCAS", "VCAS", "VZ"),
-     n(4, 2, "VZ", "VZ", "VSS"), n(4, 2, "VZ", "VZ", "VSS"), n(4, 2, "VZ", "VZ", "VSS"), PTAP,
-     n(0.42, 4, "VBP", "KICK", "VSS"), n(0.5, 1, "ENB", "EN", "VSS"), n(1, 1, "VN", "ENB", "VSS"),
-     n(1, 1, "VCAS", "ENB", "VSS"), n(1, 1, "KICK", "ENB", "VSS"), PTAP],
-    [NTAP, p(4, 2, "VN", "VBP", "VDD"), p(4, 2, "VCAS", "VBP", "VDD"), p(4, 2, "VBP", "VBP", "VDD"),
-     NTAP, p(0.42, 15, "KICK", "ENB", "VDD"), p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "VBP", "EN", "VDD"),
-     NTAP],
+    [("res", 35.99, "VR", "VSS"), PTAP],
+    [PTAP] + CORE + CORE + [PTAP],
+    [PTAP] + CORE + [PTAP] + [DETECTOR] * 4 + [PTAP],
+    [PTAP, VZ, VZ, n(4, 2, "VCAS", "VCAS", "VZ"), VZ, VZ, VZ, PTAP,
+     n(0.42, 2, "VBP", "KICK", "KS"), n(1, 1, "KS", "EN", "VSS"), n(0.5, 1, "ENB", "EN", "VSS"),
+     n(1, 1, "VN", "ENB", "VSS"), n(1, 1, "VCAS", "ENB", "VSS"), PTAP],
+    [NTAP, P0, P1, P0, p(4, 2, "VCAS", "VBP", "VDD"), P1, P0, P1, NTAP],
+    [NTAP, p(0.42, 15, "KICK", "VSS", "VDD"), p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "VBP", "EN", "VDD"), NTAP],
 ]
 
 DUMMY = n(0.42, 0.15, "VSS", "VSS", "VSS")
