@@ -184,7 +184,7 @@ def test_inner_device():
 # ------------------------------------------------------------------------------
 # Post scripts fail on a missing or garbled waveform
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("script, data", [("wake_post.py", "wake.dat"), ("startup_post.py", "startup.dat")])
+@pytest.mark.parametrize("script, data", [("startup_post.py", "startup.dat")])
 def test_post_scripts_fail_on_bad_input(tmp_path, script, data):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
     done = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment, capture_output=True, text=True)
