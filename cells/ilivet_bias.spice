@@ -78,8 +78,8 @@ xnka  KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   
 xnkb  KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
 xnkc  KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
 xnkd  KICK VN   VSS VSS sky130_fd_pr__nfet_01v8 w=5    l=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
-* kick: 0.42/2, lets go within 60 ns of EN at every corner, and the current
-* overshoots by at most 1.7 times at fast. A 0.42/4 kick settled 30 ns later.
+* kick: 0.42/2, lets go 45 to 86 ns after EN in the drawn cell, while the core
+* current peaks near 2.2 times its final value. A 0.42/4 kick settled 30 ns later.
 xst   VBP  KICK KS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 * source switch, opens the kick while EN is low
 xsw   KS   EN   VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
