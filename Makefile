@@ -4,7 +4,7 @@
 SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff pytest convert curves step-check pending clean
+.PHONY: all build test signoff pytest convert curves channel-length step-check pending clean
 
 all: build
 
@@ -40,6 +40,14 @@ curves: build
 	signoff sim signoff/curves/ilivet_curves.toml vco_curve shift model_sweep --corner tt,slow,fast -j 6 --out build/curves
 	python3 doc/plot_vco_curve.py build/curves doc/vco_transfer.png
 	python3 doc/plot_model_curves.py build/curves doc/model_count.png doc/model_environment.png
+
+# device length, outside CI
+LENGTH_RUNS := build/length
+
+channel-length:
+	signoff sim signoff/curves/ilivet_curves.toml channel_length --corner tt --out $(LENGTH_RUNS)/channel
+	@grep ' = ' $(LENGTH_RUNS)/channel/spec/channel_length/tt/command.log
+
 
 # bench integration settings against a 20 ps step at one corner, outside CI
 STEP_CORNER ?= tt
