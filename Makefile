@@ -4,7 +4,7 @@
 SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff pytest convert curves channel-length step-check pending clean
+.PHONY: all build test signoff pytest convert curves channel-length ring-length step-check pending clean
 
 all: build
 
@@ -48,6 +48,9 @@ channel-length:
 	signoff sim signoff/curves/ilivet_curves.toml channel_length --corner tt --out $(LENGTH_RUNS)/channel
 	@grep ' = ' $(LENGTH_RUNS)/channel/spec/channel_length/tt/command.log
 
+ring-length:
+	signoff sim signoff/curves/ilivet_curves.toml ring_length --corner tt,slow -j 2 --out $(LENGTH_RUNS)/ring
+	@for corner in tt slow; do echo "== $$corner"; grep ' = ' $(LENGTH_RUNS)/ring/spec/ring_length/$$corner/command.log; done
 
 # bench integration settings against a 20 ps step at one corner, outside CI
 STEP_CORNER ?= tt

@@ -86,6 +86,7 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 | `make convert` | One whole conversion at tt, printing the count |
 | `make curves` | The VCO's transfer curve and the model's count against shift, temperature and supply at tt, slow and fast, plotted into `doc/` (outside CI) |
 | `make channel-length` | The kit's nfet_01v8 and pfet_01v8 threshold and DIBL against channel length at tt, and the shortest long-channel length (outside CI) |
+| `make ring-length` | Three nine-stage rings at the long-channel length on an ideal feed current, at tt and slow, printing VR and frequency against current (outside CI) |
 | `make step-check` | The core at -30, 0 and +30 mV with the benches' integration settings and with a 20 ps step limit at reltol = 1e-4, at the corner `STEP_CORNER` (tt, slow, fast, sf or fs, default tt), printing both frequencies and their difference in % and in mV of threshold (outside CI) |
 | `make logic-bench` | Both testbenches of the conversion logic, as sign-off runs them, printing failures, unknown outputs and checks |
 | `make flow` | Takes the conversion logic through the stock OpenROAD flow into `build/flow/` and times it at slow and fast |
