@@ -91,7 +91,7 @@ def tag(length_um):
 # Deck
 # ------------------------------------------------------------------------------
 def testbench(cells):
-    lines = [f"* Threshold and DIBL of the kit fets against length", f".include {cells['header']}", "",
+    lines = ["* Threshold and DIBL of the kit fets against length", f".include {cells['header']}", "",
              "* gate and drains", "vg g 0 dc 0", "vd d 0 dc 0", ""]
     for kind, (model, _) in KINDS.items():
         lines.append(f"* {kind} devices")
@@ -107,7 +107,7 @@ def testbench(cells):
 
 def main():
     cells = bench.corner()
-    control = [".control", "set num_threads=1", "option temp=" + f"{cells['temp']:g}"]
+    control = [".control", "set num_threads=1", f"option temp={cells['temp']:g}"]
     for kind, (_, sign) in KINDS.items():
         currents = " ".join(f"i(v{kind[0]}{number})" for number in range(len(LENGTHS_UM)))
         for index, drain in enumerate(DRAINS_V):
