@@ -18,7 +18,7 @@ SENSE_PATH = ["xcore", "xsense"]
 # only. The ring then starts at once and every level is settled within 0.3 us.
 # The start from EN belongs to the wake and startup benches.
 SETTLE = 0.3e-6
-WINDOW = 0.5e-6
+WINDOW = 0.3e-6
 RING_START = ".ic v(xcore.xvco.ring0)=0"
 
 # Print step only. Trapezoidal integration with trtol = 1 keeps CKV within 0.2 %

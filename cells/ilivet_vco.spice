@@ -8,7 +8,7 @@
 * The pfet sits in its own well on VR, so the ring's thresholds never see VDD.
 .subckt ilivet_vco_stage VR VSS IN OUT
 xp   OUT   IN    VR    VR  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ twice the nfet for equal edges
-xn   OUT   IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ short, VR stays near 1.06 V at slow +30 mV
+xn   OUT   IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ short, a long ring needs more VR than slow leaves
 .ends ilivet_vco_stage
 
 * ------------------------------------------------------------------------------
@@ -33,33 +33,34 @@ xn   OUT   IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.2
 .subckt ilivet_vco VDD VSS EN VBP PSENSE CKV
 
 * enable inverter
-xenp ENB    EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xenn ENB    EN     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xenp ENB    EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xenn ENB    EN     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * converter
-* Four degenerated pfet units feed the ring's rail VR directly. Each body is
+* Five degenerated pfet units feed the ring's rail VR directly. Each body is
 * its own source. MP runs at several times PL's density, and the PTAT part of
 * that VSG difference takes current off as the die warms, against the ring
 * and the floor, which both speed up.
 xrsa  VDD    SRCA   VSS    sky130_fd_pr__res_high_po_0p35 l=80            $ 80 k
-xmpa  VR     PSENSE SRCA   SRCA   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ small gate, PSENSE settles in the wake time
+xmpa  VR     PSENSE SRCA   SRCA   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xrsb  VDD    SRCB   VSS    sky130_fd_pr__res_high_po_0p35 l=80            $ 80 k
-xmpb  VR     PSENSE SRCB   SRCB   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ small gate, PSENSE settles in the wake time
+xmpb  VR     PSENSE SRCB   SRCB   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xrsc  VDD    SRCC   VSS    sky130_fd_pr__res_high_po_0p35 l=80            $ 80 k
-xmpc  VR     PSENSE SRCC   SRCC   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ small gate, PSENSE settles in the wake time
+xmpc  VR     PSENSE SRCC   SRCC   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xrsd  VDD    SRCD   VSS    sky130_fd_pr__res_high_po_0p35 l=80            $ 80 k
-xmpd  VR     PSENSE SRCD   SRCD   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ small gate, PSENSE settles in the wake time
+xmpd  VR     PSENSE SRCD   SRCD   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xrse  VDD    SRCE   VSS    sky130_fd_pr__res_high_po_0p35 l=80            $ 80 k
+xmpe  VR     PSENSE SRCE   SRCE   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 
 * floor
-* Five 2/1 pfets on VBP hold the frequency above 100 MHz at fast -30 mV, where
-* the converter carries little. Each carries about two generator units' current
-* on a quarter of a unit's gate, to keep VBP's load small for the wake time.
-* More floor raises the drift over temperature, because it is PTAT.
-xfla  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
-xflb  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
-xflc  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
-xfld  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
-xfle  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+* Five 1/0.5 pfets on VBP hold the frequency above 100 MHz at sf, where the
+* converter carries little. At 1/0.5 they put 2.5 um2 of gate on VBP, for the
+* wake time. More floor lowers the slope at sf and adds PTAT drift.
+xfla  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ bias only, not a ratio
+xflb  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ bias only, not a ratio
+xflc  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ bias only, not a ratio
+xfld  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ bias only, not a ratio
+xfle  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ bias only, not a ratio
 
 * rail
 * EN low empties VR, so the stopped ring and the drivers sit at VSS
@@ -67,18 +68,20 @@ xoff VR     ENB    VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 
 xdec VSS    VR     VSS    VSS    sky130_fd_pr__nfet_01v8 w=5    l=5    ad=1.45  as=1.45  pd=10.58 ps=10.58 $ 0.2 pF, smooths the stage currents
 
 * ring
-xs0  VR VSS RING6 RING0  ilivet_vco_stage
+xs0  VR VSS RING8 RING0  ilivet_vco_stage
 xs1  VR VSS RING0 RING1  ilivet_vco_stage
 xs2  VR VSS RING1 RING2  ilivet_vco_stage
 xs3  VR VSS RING2 RING3  ilivet_vco_stage
 xs4  VR VSS RING3 RING4  ilivet_vco_stage
 xs5  VR VSS RING4 RING5  ilivet_vco_stage
 xs6  VR VSS RING5 RING6  ilivet_vco_stage
+xs7  VR VSS RING6 RING7  ilivet_vco_stage
+xs8  VR VSS RING7 RING8  ilivet_vco_stage
 
 * tap drivers
 * Two inverters on VR square one tap and give the shifter both phases, so the
 * ring carries one small load and the shifter's inputs swing the whole of VR.
-xd1  VR VSS RING6 DRIVE  ilivet_vco_tap
+xd1  VR VSS RING8 DRIVE  ilivet_vco_tap
 xd2  VR VSS DRIVE DRIVEB ilivet_vco_driver
 
 * level shifter
@@ -87,8 +90,8 @@ xd2  VR VSS DRIVE DRIVEB ilivet_vco_driver
 * between the rails while the ring is stopped.
 xla  SHIFT  DRIVEB VSS    VSS    sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ ratio against the pfet at ff
 xlb  SHIFTB DRIVE  VSS    VSS    sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ as xla
-xlc  SHIFT  SHIFTB VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ weak, yet rises in time at ss 250 MHz
-xld  SHIFTB SHIFT  VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ as xlc
+xlc  SHIFT  SHIFTB VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26  ps=2.26  $ rises in time at ss 520 MHz, still overpowered at ff 0.7 V
+xld  SHIFTB SHIFT  VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.244 as=0.244 pd=2.26  ps=2.26  $ as xlc
 xlk  SHIFTB ENB    VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ idle clamp, minimum
 
 * output buffer
