@@ -53,14 +53,20 @@ xrse  VDD    SRCE   VSS    sky130_fd_pr__res_high_po_0p35 l=80            $ 80 k
 xmpe  VR     PSENSE SRCE   SRCE   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 
 * floor
-* Five 1/0.5 pfets on VBP hold the frequency above 100 MHz at sf, where the
-* converter carries little. At 1/0.5 they put 2.5 um2 of gate on VBP, for the
-* wake time. More floor lowers the slope at sf and adds PTAT drift.
-xfla  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ bias only, not a ratio
-xflb  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ bias only, not a ratio
-xflc  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ bias only, not a ratio
-xfld  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ bias only, not a ratio
-xfle  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ bias only, not a ratio
+* Nine 2/1 pfets on VBP hold the frequency above 100 MHz at sf, where the
+* converter carries little. L = 1 keeps them long-channel; their 18 um2 of
+* gate on VBP still lets wake settle in 0.97 us at fast. Five 1/0.5 gave a
+* lower slope at sf (0.251 against 0.274 %/mV). More floor lowers the slope
+* at sf and adds PTAT drift.
+xfla  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xflb  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xflc  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xfld  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xfle  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xflf  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xflg  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xflh  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xfli  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
 
 * rail
 * EN low empties VR, so the stopped ring and the drivers sit at VSS

@@ -51,6 +51,36 @@ N2 and the start-up detector were shortened to L = 1 µm, which gave 417 ns.
 The slow deck stopped with a fatal model check (negative Pclm) on a 0.42/20 pfet, the start-up
 pull-up, in the ss bin. The device was made 0.42/15.
 
+2.3 Late kick release with the drawn generator
+----------------------------------------------
+
+KICK was pulled up from VSS by a 0.42/15 pfet gated by ENB. At EN, the pull-up's channel charge and
+ENB's wiring pulled KICK to -0.22 V, it reached 0.74 V only 300 ns after EN at slow, and the kick let
+go about 0.55 µs after EN. In a transient of the extracted generator, sensing stage and follower with
+no floor on VBP, VBP was within 1 mV at 1.09 µs and PSENSE within 2 mV at 1.04 to 1.12 µs at slow.
+The cell's wiring scaled to 40 % still gave 0.79 µs and the schematic 0.58 µs, so the layout alone was
+not the cause. KICK now rests at VDD, and the kick's source is switched by EN.
+
+2.4 Slow tail of the self-bias loop
+-----------------------------------
+
+After the kick let go, the loop settled with a time constant of 107 ns on the schematic and 152 ns
+extracted at slow (133 and 116 ns extracted at tt and fast), from two comparable poles with a loop
+gain of 0.42. VBP had seven units of 35 fF against P1's 6.2 µS, and VN about 205 fF against N1's
+8.8 µS. Two, three and four parallel cores gave 71, 59 and 53 ns on the schematic at slow. Three
+cores with a single detector unit never let the kick go at slow, with VBP at 0.5114 V against
+0.5181 V and a tail of 210 ns. Three cores with the old kick gave VBP within 1 mV at 0.42 µs. With the
+kick resting at VDD, kicks of 0.42/8, 0.42/4 and 0.42/2 gave 0.38, 0.31 and 0.28 µs. Three cores, four
+detector units and a 0.42/2 kick were adopted.
+
+2.5 Wake at fast, -30 mV set by the follower
+--------------------------------------------
+
+With the new generator, the generator and VA settle by 0.27 µs at fast, -30 mV, yet PSENSE reaches
+2 mV of its final value only at 1.065 µs. This is the follower's PD node, ten 20/1 PL units on about
+270 nA, as in 3.8. The follower was not changed, and the ``wake`` bench gives 0.959 µs there with the
+seven-stage VCO.
+
 3. Follower
 ===========
 
@@ -293,6 +323,23 @@ overshoot of 90 %. Five 2/1 floor pfets (a seventh of the gate area) gave 0.89, 
 and converter units of 10/1 instead of 20/1 gave 1.075 µs at slow, so the load on PSENSE is not what
 is left. Most of the remaining time at slow is the generator's own start. This is not fixed, and the
 row is listed.
+
+4.16 Nine-stage ring at L = 0.5 µm
+---------------------------------
+
+A ring of nine 0.42/0.5 nfet and 0.84/0.5 pfet stages needs far more rail and current than the ring
+of 4.9. The ``ring_length`` bench (``make ring-length``, commit 860bc87) feeds it from an ideal
+source, which stands for nothing in the IP. At 5, 10, 20 and 40 µA it runs at 89, 148, 239 and
+368 MHz at tt with VR at 1.20, 1.36, 1.59 and 1.94 V, and at 85, 142, 230 and 357 MHz at slow with
+VR at 1.27, 1.42, 1.65 and 2.00 V. The same switches starved per stage, by 2/1 nfet sinks or 2/1
+pfet sources, reach at most 269 and 217 MHz at tt and 193 and 154 MHz at slow, even at 96 µA a
+stage, so the starved rings are no way round it. In the VCO with this ring, and every tap, driver,
+shifter and buffer device at L = 0.5 µm, the ``shift`` bench missed two rows. At tt the converter
+gave 0.65 to 2.5 µA a unit, so CKV ran at 70.7 to 126.9 MHz and vco_fmin was missed. At slow VR stood
+at 1.32 to 1.36 V, which leaves the converter under 0.3 V of the 1.62 V supply, so its units were
+out of saturation by up to 182 mV, CKV ran at 106.2 to 121.8 MHz and the slope fell to 0.217 %/mV.
+The ring of 4.9 stays at L = 0.15 µm, now with nine stages, and the device-length rule is listed as
+open.
 
 5. Conversion logic
 ===================
