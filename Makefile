@@ -38,7 +38,8 @@ convert: build
 # datasheet curves, outside CI
 curves: build
 	signoff sim signoff/curves/ilivet_curves.toml vco_curve shift model_sweep --corner tt,slow,fast -j 6 --out build/curves
-	python3 doc/plot_vco_curve.py build/curves doc/vco_transfer.png
+	signoff sim signoff/curves/ilivet_curves.toml vco_curve shift --corner sf,fs -j 4 --out build/curves_skew
+	python3 doc/plot_vco_curve.py build/curves build/curves_skew doc/vco_transfer.png
 	python3 doc/plot_model_curves.py build/curves doc/model_count.png doc/model_environment.png
 
 # device length, outside CI

@@ -1,6 +1,9 @@
 * ------------------------------------------------------------------------------
 * ilivet_prescaler.spice   Level restorer and ripple divide-by-4
 * ------------------------------------------------------------------------------
+* Every device is at L = 0.5 um, the kit's long-channel length (channel-length
+* bench, tt), with 5/3 of the width of the L = 0.3 um cut that came before, so
+* each keeps its W/L. The unit is 0.7/0.5 nfet and 1.4/0.5 pfet (x2 pfet).
 
 * ------------------------------------------------------------------------------
 * Toggle flip-flop, static, rising edge of CLOCK
@@ -11,28 +14,28 @@
 .subckt ilivet_prescaler_toggle VDD VSS CLOCK CLOCKB Q
 
 * master, open while CLOCK is low
-xma1 MAP     Q       VDD     VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.3 ad=0.305 as=0.305 pd=2.68 ps=2.68 $ x1.25, master sets the speed at 1.62 V
-xma2 MASTER  CLOCK   MAP     VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.3 ad=0.305 as=0.305 pd=2.68 ps=2.68 $ x1.25
-xma3 MASTER  CLOCKB  MAN     VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.3 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ x1.25
-xma4 MAN     Q       VSS     VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.3 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ x1.25
-xmip MASTERB MASTER  VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper only, minimum
-xmin MASTERB MASTER  VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xmk1 MKP     MASTERB VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, minimum
-xmk2 MASTER  CLOCKB  MKP     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xmk3 MASTER  CLOCK   MKN     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xmk4 MKN     MASTERB VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xma1 MAP     Q       VDD     VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.5 ad=0.507 as=0.507 pd=4.08 ps=4.08 $ x1.25, master sets the speed at 1.62 V
+xma2 MASTER  CLOCK   MAP     VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.5 ad=0.507 as=0.507 pd=4.08 ps=4.08 $ x1.25
+xma3 MASTER  CLOCKB  MAN     VSS sky130_fd_pr__nfet_01v8 w=0.87 l=0.5 ad=0.252 as=0.252 pd=2.32 ps=2.32 $ x1.25
+xma4 MAN     Q       VSS     VSS sky130_fd_pr__nfet_01v8 w=0.87 l=0.5 ad=0.252 as=0.252 pd=2.32 ps=2.32 $ x1.25
+xmip MASTERB MASTER  VDD     VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ keeper only, unit
+xmin MASTERB MASTER  VSS     VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
+xmk1 MKP     MASTERB VDD     VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ keeper, unit
+xmk2 MASTER  CLOCKB  MKP     VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
+xmk3 MASTER  CLOCK   MKN     VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
+xmk4 MKN     MASTERB VSS     VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
 
 * slave, open while CLOCK is high
-xsa1 SAP     MASTER  VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked pair, x2 pfet
-xsa2 SLAVE   CLOCKB  SAP     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ x2 pfet
-xsa3 SLAVE   CLOCK   SAN     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xsa4 SAN     MASTER  VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xsip Q       SLAVE   VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ x2 pfet, drives the loop and the next stage
-xsin Q       SLAVE   VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xsk1 SKP     Q       VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, minimum
-xsk2 SLAVE   CLOCK   SKP     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xsk3 SLAVE   CLOCKB  SKN     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xsk4 SKN     Q       VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xsa1 SAP     MASTER  VDD     VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ stacked pair, x2 pfet
+xsa2 SLAVE   CLOCKB  SAP     VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ x2 pfet
+xsa3 SLAVE   CLOCK   SAN     VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
+xsa4 SAN     MASTER  VSS     VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
+xsip Q       SLAVE   VDD     VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ x2 pfet, drives the loop and the next stage
+xsin Q       SLAVE   VSS     VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
+xsk1 SKP     Q       VDD     VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ keeper, unit
+xsk2 SLAVE   CLOCK   SKP     VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
+xsk3 SLAVE   CLOCKB  SKN     VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
+xsk4 SKN     Q       VSS     VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
 
 .ends ilivet_prescaler_toggle
 
@@ -40,8 +43,8 @@ xsk4 SKN     Q       VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 a
 * Inverter
 * ------------------------------------------------------------------------------
 .subckt ilivet_prescaler_inv VDD VSS IN OUT
-xp   OUT     IN     VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ x2 pfet for equal edges
-xn   OUT     IN     VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xp   OUT     IN     VDD     VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ x2 pfet for equal edges
+xn   OUT     IN     VSS     VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
 .ends ilivet_prescaler_inv
 
 * ------------------------------------------------------------------------------
@@ -51,10 +54,10 @@ xn   OUT     IN     VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as
 
 * level restorer
 * Two gain stages square the edges of CKV before they clock the first stage.
-xr1p CLOCKB1 CKV    VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small input load on CKV
-xr1n CLOCKB1 CKV    VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xr2p CLOCK1  CLOCKB1 VDD    VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ x1.5, drives four clock gates
-xr2n CLOCK1  CLOCKB1 VSS    VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.3 ad=0.183 as=0.183 pd=1.84 ps=1.84 $ x1.5
+xr1p CLOCKB1 CKV    VDD     VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ small input load on CKV
+xr1n CLOCKB1 CKV    VSS     VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit
+xr2p CLOCK1  CLOCKB1 VDD    VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ x1.5, drives four clock gates
+xr2n CLOCK1  CLOCKB1 VSS    VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ x1.5
 
 * divide by 2
 xt1  VDD VSS CLOCK1 CLOCKB1 HALF ilivet_prescaler_toggle
@@ -66,7 +69,7 @@ xt2  VDD VSS CLOCK2 CLOCKB2 QUARTER ilivet_prescaler_toggle
 
 * output buffer
 xo1  VDD VSS QUARTER OUTB   ilivet_prescaler_inv
-xo2p CK4     OUTB   VDD     VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ x2, drives the counter clock and wire
-xo2n CK4     OUTB   VSS     VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ x2
+xo2p CK4     OUTB   VDD     VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ x2, drives the counter clock and wire
+xo2n CK4     OUTB   VSS     VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ x2
 
 .ends ilivet_prescaler

@@ -53,11 +53,13 @@ xrse  VDD    SRCE   VSS    sky130_fd_pr__res_high_po_0p35 l=80            $ 80 k
 xmpe  VR     PSENSE SRCE   SRCE   sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 
 * floor
-* Nine 2/1 pfets on VBP hold the frequency above 100 MHz at sf, where the
-* converter carries little. L = 1 keeps them long-channel; their 18 um2 of
-* gate on VBP still lets wake settle in 0.97 us at fast. Five 1/0.5 gave a
-* lower slope at sf (0.251 against 0.274 %/mV). More floor lowers the slope
-* at sf and adds PTAT drift.
+* Nine 2/1 pfets and one 0.5/0.5 on VBP hold the frequency above 100 MHz at
+* sf, -30 mV, where the converter carries little and the supply bleed below
+* takes its share. More floor lowers the slope at sf and adds PTAT drift. At
+* sf (fmin, slope): two 1/0.5 in place of the 0.5/0.5 gave 129.9 MHz and
+* 0.229 %/mV, a 0.64/0.5 104.5 MHz and 0.300 %/mV, none 87.4 MHz and
+* 0.367 %/mV. The 18 um2 of gate on VBP still lets wake settle within 1 us at
+* fast.
 xfla  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
 xflb  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
 xflc  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
@@ -67,11 +69,24 @@ xflf  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58 
 xflg  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
 xflh  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
 xfli  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias only, not a ratio
+xflj  VR     VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ trims fmin at sf, L = 0.5 still long-channel
 
 * rail
 * EN low empties VR, so the stopped ring and the drivers sit at VSS
 xoff VR     ENB    VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum long
 xdec VSS    VR     VSS    VSS    sky130_fd_pr__nfet_01v8 w=5    l=5    ad=1.45  as=1.45  pd=10.58 ps=10.58 $ 0.2 pF, smooths the stage currents
+
+* supply bleed
+* The follower lets VDD - PSENSE grow with the supply, which raises the
+* reading by 12.5 mV over 1.62 to 1.98 V at slow. Four 0.42/8 nfets in series
+* with their gates on EN take 1.2 to 2.1 uA off VR as VDD rises (slow), so the
+* ring slows 2.9 % over the range at a fixed converter input and cancels part
+* of it. A square law is steepest where VT is highest, as the follower's term
+* is. At sf, where the slope is lowest, it over-corrects (14.6 mV).
+xbl0 BL0    EN     VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 32 um in all: a fraction of the ring current
+xbl1 BL1    EN     BL0    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ as xbl0
+xbl2 BL2    EN     BL1    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ as xbl0
+xbl3 VR     EN     BL2    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ as xbl0
 
 * ring
 xs0  VR VSS RING8 RING0  ilivet_vco_stage

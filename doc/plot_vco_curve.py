@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-CORNERS = [("tt", "#1f77b4"), ("slow", "#d62728"), ("fast", "#2ca02c")]
+CORNERS = [("tt", "#1f77b4"), ("slow", "#d62728"), ("fast", "#2ca02c"), ("sf", "#9467bd"), ("fs", "#ff7f0e")]
 
 
 def figures(path):
@@ -40,11 +40,15 @@ def interpolate(x, xs, ys):
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_vco_curve.py RUN_FOLDER PNG")
-    run, png = Path(sys.argv[1]), sys.argv[2]
+    if len(sys.argv) < 3:
+        raise SystemExit("usage: plot_vco_curve.py RUN_FOLDER... PNG")
+    runs, png = [Path(folder) for folder in sys.argv[1:-1]], sys.argv[-1]
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
     for corner, colour in CORNERS:
+        found = [run for run in runs if (run / "spec" / "vco_curve" / corner / "command.log").is_file()]
+        if len(found) != 1:
+            raise SystemExit(f"corner {corner} is in {len(found)} of the run folders, need one")
+        run = found[0]
         values = figures(run / "spec" / "vco_curve" / corner / "command.log")
         drops, currents, frequencies = curve(values)
         axes.plot(currents, frequencies, "-o", color=colour, markersize=3, label=corner)
