@@ -13,7 +13,7 @@ ILIVET reads the threshold voltage of one minimum-length nfet_01v8 pair as a cou
 A self-biased generator forces a fixed current through the pair in weak inversion, so that the node VA
 carries the sum of the two pair devices' threshold drops. A degenerated follower amplifies VA into the
 sensor output PSENSE, referred to VDD. The VCO's converter turns VDD - PSENSE into the current that
-feeds a ring of seven stages through its own rail. A level restorer and a divide-by-4 ripple prescaler clock a 12-bit
+feeds a ring of nine stages through its own rail. A level restorer and a divide-by-4 ripple prescaler clock a 12-bit
 saturating counter, which the conversion logic opens for 1000 cycles of the 50 MHz bench clock. The
 count rises with the pair's threshold. It is untrimmed, and a reading is taken as a difference against
 the same site's reference count or against the site's slope.
@@ -71,11 +71,26 @@ PSENSE are pulled to VDD, and the generator's start-up branch is off.
 4.1 Generator (ilivet_bias)
 ---------------------------
 
-Two long nfets in weak inversion, N1 (5/1) and N2 (20/1) with 110 µm of res_high_po in its source,
-close a ΔVGS loop through a pfet mirror, so the unit current is n·UT·ln 4 / RS, about 0.43 µA at tt.
-The loop gain is about 0.42 at every corner. A weak pull-up charges a kick node that pulls VBP down
-until the detector, an nfet on the core node, takes the kick node low once the core conducts. VCAS
+Two long nfets in weak inversion, N1 (5/1) and N2 (four 5/1 units) with res_high_po in its source,
+close a ΔVGS loop through a mirror of 4/2 pfets, so the unit current is n·UT·ln 4 / RS, about 0.43 µA
+at tt. The loop gain is about 0.42 at every corner. The core is three such replicas in parallel on
+one 35.99 µm resistor, a third of one core's 110 µm once the resistor's head and end are counted, so
+VN and VBP carry three units of gm against the fixed load that the sensing stage, the follower and
+the VCO's floor put on VBP. In the netlist's notes one core settled with a tail of 107 ns at slow and
+three with 59 ns, which the wake row needs (design failures, section 2.4).
+
+The kick is a 0.42/2 nfet from VBP whose source switch closes with EN. Its gate KICK rests at VDD
+through a 0.42/15 pull-up, so the kick pulls VBP down at once, and four N1 units on VN take KICK low
+once the core conducts, 45 to 86 ns after EN in the drawn cell (design failures, section 2.3). VCAS
 for the sensing stage's cascode comes from a unit copy into two stacked nfet diodes.
+
+The unit current is PTAT, as n·UT / RS is: the review of commit a7602b2 gave 0.406, 0.437 and
+0.484 µA at 0, 27 and 70 °C at tt (+19 %), with one core of the same current. The published design
+mirrors a temperature-independent current. Here the temperature terms cancel after the generator: VA
+moves with temperature as the pair's thresholds do, the follower's degenerated NF and its load PL
+turn that into VDD - PSENSE, and in the converter MP runs at several times PL's density, so the PTAT part of
+their VSG difference takes current off the ring as the die warms, against the ring and the floor,
+which both speed up. The ``temp`` bench prints each block's share at every corner.
 
 4.2 Sensing stage (ilivet_sense)
 --------------------------------
@@ -110,25 +125,158 @@ FD are pulled to VDD and FN to VSS.
 
 The ring is fed as a whole with one current into its own rail VR, and its speed is set by that current
 and by VR, which the ring sets for itself. VDD never reaches the ring, so the supply moves the
-frequency only through the output resistance of the sources that feed VR. Four converter units, each
-a 10/1 pfet with its gate on PSENSE and 80 µm of res_high_po to VDD in its source, give a current
-that follows the follower's through the tracking drops of PL and MP. Five 2/1 pfets on VBP add a
-floor that holds the frequency above 100 MHz at the fast corner and -30 mV. They are a bias, not a
-ratio, and their small gates keep VBP's load low for the wake time. The seven stages are
-0.5/0.15 nfets and 1.0/0.15 pfets, and the pfets sit in a well on VR. Two inverters on VR square one
-tap, and a cross-coupled level shifter on VDD and two inverters give CKV. While EN is low, VR is
-emptied, PSENSE is at VDD and VBP is off, so nothing draws current, and one shifter node is clamped.
+frequency only through the output resistance of the sources that feed VR and through the supply
+bleed. The VCO's netlist holds these parts:
 
-The frequency rises with the pair's threshold. Because the converter's current is a resistor ratio
-of the follower's, the count per mV follows the follower's relative slope, and the floor lowers it.
+.. list-table:: VCO devices (W/L in µm)
+   :header-rows: 1
+   :widths: 24 36 40
 
-The VCO's transfer curve at each corner is shown below, from ``make curves`` at commit 8c18206. The
+   * - Part
+     - Devices
+     - Reason
+   * - Converter
+     - five units, each a 10/1 pfet with its body on its source, gate on PSENSE, and 80 µm of
+       res_high_po (about 80 kΩ) from VDD to its source
+     - A resistor ratio of the follower's current, so the count per mV follows the follower's
+       relative slope. Five units, not nine, for the CPU time of a conversion (design failures,
+       section 4.18)
+   * - Floor
+     - nine 2/1 pfets and one 0.5/0.5 pfet on VBP, into VR
+     - Holds the frequency above 100 MHz at sf, -30 mV, where the follower leaves the converter
+       nearly off. A bias, not a ratio. More floor lowers the slope at sf and adds PTAT drift
+   * - Supply bleed
+     - four 0.42/8 nfets in series from VR to VSS, gates on EN
+     - Takes 1.2 to 2.1 µA off VR over 1.62 to 1.98 V at slow, so the VCO slows 2.9 % over the supply
+       range at a fixed converter input and cancels part of the chain's supply term
+   * - Rail
+     - 0.42/1 nfet that empties VR while EN is low, and a 5/5 nfet capacitor of about 0.2 pF on VR
+     - Idle current, and smooth stage currents
+   * - Ring
+     - nine stages of a 0.5/0.15 nfet and a 1/0.15 pfet, the pfets in a well on VR
+     - The gated 9-stage VCO of the specification. L = 0.15 µm, because a ring at 0.5 µm could not
+       reach 100 MHz at tt (design failures, section 4.16)
+   * - Tap and driver
+     - a 2/1 and a 4/2 inverter (pfet/nfet width) at L = 0.15 µm on VR
+     - Give the shifter both phases with the whole of VR at every corner, with one small load on the
+       ring
+   * - Level shifter
+     - 8/0.15 nfets, cross-coupled 0.84/0.3 pfets on VDD, a 0.42/0.15 idle clamp
+     - The nfets overpower the pull-ups with only VR on their gates; the pull-ups rise in time at the
+       highest frequency of the slow corner
+   * - Output buffer
+     - 0.84/0.42 and 1.68/0.84 inverters at L = 0.15 µm on VDD
+     - Drive the prescaler's input
+   * - Enable inverter
+     - 0.84/0.5 pfet and 0.42/0.5 nfet
+     - ENB for the rail switch and the idle clamp
+
+EN reaches the analog blocks through sky130_fd_sc_hd__buf_2, a standard cell of the kit, which is logic
+and not part of the analog design. While EN is low, VR is emptied, PSENSE is at VDD and VBP is off,
+so nothing draws current, and one shifter node is clamped.
+
+The long-channel length of the kit is 0.5 µm. The ``channel_length`` bench (``make channel-length``,
+``signoff sim`` at tt on this revision's netlists, W = 1 µm, the threshold at 100 nA·W/L and the DIBL
+from 0.05 and 1.8 V of drain) gives the next table. A length is taken as long-channel where the DIBL is
+at most twice its value at 4 µm, 17.0 mV/V for the nfet and 21.5 mV/V for the pfet.
+
+.. list-table:: Threshold and DIBL against length at tt
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - L (µm)
+     - nfet VT, linear (V)
+     - nfet DIBL (mV/V)
+     - pfet VT, linear (V)
+     - pfet DIBL (mV/V)
+   * - 0.15
+     - 0.693
+     - 54.2
+     - 0.762
+     - 140.9
+   * - 0.3
+     - 0.626
+     - 22.1
+     - 0.889
+     - 29.9
+   * - 0.4
+     - 0.606
+     - 18.6
+     - 0.915
+     - 21.8
+   * - 0.5
+     - 0.600
+     - 14.5
+     - 0.925
+     - 17.2
+   * - 1
+     - 0.559
+     - 14.6
+     - 0.954
+     - 12.9
+   * - 4
+     - 0.532
+     - 8.5
+     - 0.967
+     - 10.8
+
+The converter, floor, bleed, rail, enable inverter and the whole prescaler are at 0.5 µm or longer.
+The ring, tap, driver, shifter and output buffer are not: they are listed in ``signoff/pending``
+(vco-channel-length) with their three attempts (design failures, sections 4.14 and 4.16). A
+short-channel ring reads its own threshold through VR: in the review of commit a7602b2 a 30 mV rise of
+the thresholds of the ring, tap and driver moved CKV by -3.2 %, 2.9 mV of reading against the pair's 30 mV.
+
+The frequency rises with the pair's threshold. The frequency plan covers the pair's whole spread over
+the kit's corners: the kit moves the pair's delvto by +62 and -62 mV at ss and ff and by -112 and
++112 mV at sf and fs, and the reading adds ±30 mV. The next table gives each corner's range at -30 to
++30 mV from the clean-clone CI run named in section 5.
+
+.. list-table:: Frequency plan
+   :header-rows: 1
+   :widths: 16 18 22 22 22
+
+   * - Corner
+     - Pair shift by the kit
+     - CKV at -30 mV (MHz)
+     - CKV at +30 mV (MHz)
+     - Slope (%/mV)
+   * - tt
+     - 0
+     - PLAN_TT_MIN
+     - PLAN_TT_MAX
+     - PLAN_TT_SLOPE
+   * - slow (ss)
+     - +62 mV
+     - PLAN_SLOW_MIN
+     - PLAN_SLOW_MAX
+     - PLAN_SLOW_SLOPE
+   * - fast (ff)
+     - -62 mV
+     - PLAN_FAST_MIN
+     - PLAN_FAST_MAX
+     - PLAN_FAST_SLOPE
+   * - sf
+     - -112 mV
+     - PLAN_SF_MIN
+     - PLAN_SF_MAX
+     - PLAN_SF_SLOPE
+   * - fs
+     - +112 mV
+     - PLAN_FS_MIN
+     - PLAN_FS_MAX
+     - PLAN_FS_SLOPE
+
+Every corner lies between 100 and 818 MHz. The sf corner has the least margin: there VA is 0.48 V at
+-30 mV, the follower's NF is nearly off, and VDD - PSENSE of about 0.8 V leaves the converter near its
+own threshold, so the floor carries most of the ring's current. fmin and the slope pull against each
+other there through the floor (design failures, section 4.19), and the cause lies in the follower's
+output range, which is to be re-budgeted against the converter's input.
+
+The VCO's transfer curve at each corner is shown below, from ``make curves`` at commit CURVE_COMMIT. The
 curve is the VCO alone with the extracted generator, PSENSE held through 100 kΩ at VDD - PSENSE of
 0.5 to 1.6 V, against the current of the converter and floor pfets into VR. The shaded span of each
 corner is its operating range at -30 to +30 mV, taken from the core's ``shift`` bench in the same run
-(generator, sensing stage and follower extracted). The curve is still linear at the top of the slow
-corner's range (322 MHz), so the ring has headroom there, and the range ends where PSENSE reaches
-the follower's output sink.
+(generator, sensing stage and follower extracted), sf and fs included.
 
 .. image:: vco_transfer.png
    :width: 60 %
@@ -136,14 +284,17 @@ the follower's output sink.
 Temperature is compensated by design in this block. At fixed converter current the ring speeds up as
 VR falls with temperature, and the floor rises with the generator's PTAT current. MP runs at several
 times the density of PL, so the VSG difference between them is PTAT and takes current off the
-converter as the die warms. The floor is kept small because it adds PTAT drift.
+converter as the die warms. The floor is kept small because it adds PTAT drift. The supply bleed
+added to the drift at fast, which rose from 12.7 to 16.1 mV when it was put in (design failures,
+section 4.17).
 
 4.5 Prescaler (ilivet_prescaler)
 --------------------------------
 
 Two inverters restore the ring's edges. Two static toggle flip-flops of clocked-inverter latches
-with clocked keepers divide by 4. The prescaler has no reset, and its starting phase moves the count
-by at most one.
+with clocked keepers divide by 4. Every device is at L = 0.5 µm, with the W/L of an earlier
+L = 0.3 µm cut (unit 0.7/0.5 nfet and 1.4/0.5 pfet). The prescaler has no reset, and its starting
+phase moves the count by at most one.
 
 4.6 Conversion logic (ilivet_ctrl)
 -----------------------------------
@@ -473,6 +624,13 @@ The table is generated by ``doc/results_table.py`` from ``spec/values.csv`` of t
 
 .. results end
 
+The configuration ``signoff/ilivet_skew.toml`` runs the core's ``shift`` bench at the kit's skewed
+corners sf and fs (1.8 V, 27 °C), where the kit moves the pair's delvto by -112 and +112 mV, with rows
+of the project's own at the specification's limits. The next table gives its figures from the same run.
+
+.. skew results begin
+.. skew results end
+
 5.1 Crossings of the ranges
 ---------------------------
 
@@ -530,9 +688,10 @@ gives the figures.
      - 106.5
      - 175.9
 
-Every block meets its rows at the four crossings. The ff, high-RC crossing leaves fmin 6 % above its
-limit, the prescaler's edge count at ss, 1.98 V is at its limit of one edge, and at ss, 1.98 V the core
-draws 168 µW at 0 mV, against 200 µW stated at tt only.
+These figures predate the nine-stage VCO, its supply bleed and the L = 0.5 µm prescaler, and the
+crossings have not been run on them. Every block met its rows at the four crossings. The ff, high-RC
+crossing left fmin 6 % above its limit, the prescaler's edge count at ss, 1.98 V was at its limit of one edge, and at ss, 1.98 V the core
+drew 168 µW at 0 mV, against 200 µW stated at tt only.
 
 5.2 Drawn blocks
 ----------------
@@ -658,7 +817,7 @@ Records too long for CI use the model. ``make curves`` runs the ``model_sweep`` 
 which makes the same fit from block runs, converts from -60 to +60 mV in steps of 1 mV, from 0 to 70 °C
 in steps of 5 °C and from 1.62 to 1.98 V in steps of 20 mV, and runs the core at -60 and +60 mV to
 give the model's error where it extrapolates beyond the fit. The next table gives its figures from
-``signoff sim`` at commit dba60c3. Linearity is the largest distance of the count from its
+``signoff sim`` at commit c613a17. Linearity is the largest distance of the count from its
 least-squares line, referred to threshold through that line's slope. The temperature and supply
 readings are referred through the -30 to +30 mV secant, as the specification's rows are.
 
@@ -671,53 +830,52 @@ readings are referred through the -30 to +30 mV secant, as the specification's r
      - slow
      - fast
    * - Counts per mV, -30 to +30 mV
-     - 10.42
-     - 9.58
-     - 6.62
+     - 10.45
+     - 9.40
+     - 6.38
    * - Linearity over ±30 mV (mV)
-     - 2.48
-     - 2.50
+     - 2.16
+     - 2.88
      - 6.22
    * - Monotonic over ±30 mV, smallest step
-     - yes, 7 counts
-     - yes, 7 counts
+     - yes, 8 counts
+     - yes, 6 counts
      - yes, 2 counts
    * - Linearity over ±60 mV (mV)
-     - 9.28
-     - 13.04
-     - 23.41
+     - 8.57
+     - 14.11
+     - 24.00
    * - Monotonic over ±60 mV, smallest step
      - yes, 5 counts
      - yes, 1 count
-     - no, -1 count
+     - no, -2 counts
    * - Count at -60 and +60 mV
-     - 487, 1613
-     - 764, 1720
-     - 637, 1378
+     - 636, 1786
+     - 896, 1837
+     - 843, 1577
    * - Model error at ±60 mV (%)
-     - 3.95
-     - 3.36
-     - 2.70
+     - 3.27
+     - 2.51
+     - 2.09
    * - Reading over 0 to 70 °C (mV)
-     - 4.32
-     - 5.11
-     - 3.02
+     - 3.35
+     - 1.17
+     - 17.08
    * - Reading over 1.62 to 1.98 V (mV)
-     - 6.72
-     - 10.54
-     - 7.41
+     - 3.45
+     - 8.51
+     - 0.63
 
 The count is monotonic over the reading range at every corner. Beyond it the sweep fails in two
-places. At fast the model's count stops falling below about -45 mV and turns back by one count. At
-slow it flattens above +45 mV, which is where the follower's output sink runs short of headroom (the
-open headroom item). At tt the count at -60 mV falls below the conversion row's 500. Beyond ±45 mV the
-model extrapolates its fit, and the core was run only at -60 and +60 mV, where the model is within
-3.95 %, so the shape of these ends, the turn at fast included, is a model's estimate that no
-transistor run has confirmed. Over the supply range at slow the model reads
-10.54 mV against the limit of 10 mV, where the ``supply`` bench reads 9.52 mV on the core at
-five supplies. The model's error at 1.98 V at slow, about 0.76 %, is about one mV of reading, so the
-two agree within the model's accuracy, and the row has little margin at slow (the open chain-supply
-item).
+places. At fast the model's count flattens below -30 mV and turns back by two counts near -50 mV,
+where the follower leaves the converter near its own threshold. At slow it flattens above +45 mV,
+which is where the follower's output sink runs short of headroom (the open headroom item). Beyond
+±45 mV the model extrapolates its fit, and the core was run only at -60 and +60 mV, where the model is
+within 3.27 %, so the shape of these ends, the turn at fast included, is a model's estimate that no
+transistor run has confirmed. Over the supply range at slow the model reads 8.51 mV where the
+``supply`` bench reads SUPPLY_SLOW_CI mV on the core at five supplies, and over temperature at fast
+17.08 mV where the ``temp`` bench reads TEMP_FAST_CI mV (the CI run of section 5). The temperature row
+at fast has little margin (design failures, section 4.17).
 
 .. image:: model_count.png
    :width: 60 %
@@ -749,8 +907,21 @@ carried from 45 nm SOI to SKY130 bulk. The next table gives each change and its 
 
    * - Change
      - Reason
-   * - Long-channel nfet_01v8 and pfet_01v8 outside the pair
-     - SKY130 has no thick-oxide 1.8 V device
+   * - nfet_01v8 and pfet_01v8 at L = 0.5 µm or longer outside the pair, where the published design
+       used thick-oxide devices
+     - SKY130 has no thick-oxide 1.8 V device. 0.5 µm is the shortest length whose DIBL is within
+       twice its value at 4 µm (section 4.4)
+   * - The VCO's ring, tap, driver, output buffer and shifter nfets at L = 0.15 µm and the shifter's
+       pull-ups at 0.3 µm
+     - A nine-stage ring at 0.5 µm could not reach 100 MHz at tt, and every VCO device at 0.3 µm lost
+       the slow corner (design failures, sections 4.14 and 4.16). Listed as open
+   * - A PTAT generator (n·UT·ln 4 / RS) in place of a temperature-independent current
+     - A ΔVGS generator needs no reference and starts from one kick. The temperature terms cancel
+       after it, in the follower and the converter, against the ring and the floor (section 4.1);
+       the ``temp`` bench prints each block's share
+   * - Three replica cores on one resistor, and a kick at VDD behind an EN source switch
+     - The wake row: one core settled with a 107 ns tail at slow, and a kick charged from VSS let go
+       0.55 µs after EN (design failures, sections 2.3 and 2.4)
    * - Stacked pair with a regulating loop instead of a positive-feedback pair
      - The positive-feedback pair reached only 1.3 V/V at tt and 1.04 to 1.14 V/V at slow in
        simulation, because pair B's share of the current moved about 40 times over corners. DIBL is
@@ -759,7 +930,11 @@ carried from 45 nm SOI to SKY130 bulk. The next table gives each change and its 
      - Each gate-source drive is referred to the rail that sets its node, and a resistor ratio holds
        the gain over corners
    * - Converter degenerated by a kit resistor, with a floor current
-     - A linear converter keeps the slope below 1.2 %/mV, where an exponential copy reached 4 to 8 %/mV
+     - A linear converter keeps the slope below 1.2 %/mV, where an exponential copy reached 4 to 8 %/mV.
+       The floor holds fmin at sf, where the follower leaves the converter nearly off
+   * - A supply bleed from the ring's rail
+     - The follower lets VDD - PSENSE grow with the supply; the bleed cancels part of it, so the
+       supply row is met at slow (design failures, section 4.17)
    * - Ring fed as a whole into its own rail instead of a current-starved ring on VDD
      - A starved ring's period is C·VDD/I, so the first cut's frequency moved 21 % over the supply
        range and the reading 43 to 171 mV. A current-fed ring sets its own rail, and its frequency
@@ -771,6 +946,12 @@ carried from 45 nm SOI to SKY130 bulk. The next table gives each change and its 
      - The SoC's core domains
    * - On-chip divide-by-4 and 12-bit counter instead of a divide-by-32 for pad probing
      - The count is read by the SoC, and the ring's rail swing needs a level shifter
+   * - Nine ring stages, with a frequency that rises with threshold
+     - The specification's gated 9-stage VCO. The published design lets the frequency fall with
+       threshold; a falling count failed on the converter's headroom here (design failures,
+       section 4.7)
+   * - EN buffered by sky130_fd_sc_hd__buf_2
+     - EN comes from the conversion logic, so its buffer is a standard cell of the logic
 
 7. Verification
 ===============
@@ -794,7 +975,8 @@ project's own rows, and ``signoff run`` judges them at tt, slow (ss, 1.62 V, 0 �
    * - supply
      - Core at 1.62 to 1.98 V in five steps, and the VCO alone at a fixed VDD - PSENSE
    * - wake
-     - Core with EN rising and falling through the kit buffer. Settling and idle current
+     - Core with EN rising and falling through the kit buffer, at -30, 0 and +30 mV in one run.
+       Settling, the worst of the three, and idle current after the last enable
    * - startup
      - Generator and sensing stage from supply ramps of 1 µs and 100 µs and from EN
    * - loops
@@ -820,11 +1002,60 @@ project's own rows, and ``signoff run`` judges them at tt, slow (ss, 1.62 V, 0 �
        with the routed parasitics and a 5 % derate. Route, antenna and unrouted-net violations and
        the worst slack at each corner
 
+The configuration ``signoff/ilivet_skew.toml`` runs the ``shift`` bench at sf and fs (1.8 V, 27 °C)
+with the rows skew_sensitivity, skew_slope, skew_fmin, skew_fmax and skew_prescaler at the
+specification's limits. It is not locked, and ``make test`` runs it like every other configuration.
+
 The ``shift``, ``temp``, ``supply`` and ``mismatch`` benches judge steady figures, so each transient
-starts from the operating point with EN high and reads CKV over 0.5 µs after 0.3 µs. The start from
+starts from the operating point with EN high and reads CKV over 0.3 µs after 0.3 µs. The start from
 EN belongs to the ``wake`` and ``startup`` benches. Every transient of the core but those two uses
-trapezoidal integration with trtol = 1, which reads CKV within 0.2 % at tt and 0.4 % at slow of a
-run at reltol = 1e-4 (design failures, section 6.6).
+trapezoidal integration with trtol = 1, reltol = 2e-3 and no step limit (design failures, section
+6.6). Every frequency and settling measurement fails its run when a period between rising edges lies
+more than 25 % from the median of its window, so a dropped or doubled edge cannot become a figure
+(design failures, section 6.7).
+
+The benches' settings were checked against a run with a 20 ps step limit at reltol = 1e-4 at every
+corner where a row runs, with ``make step-check`` (the ``step_check`` bench, ``signoff sim`` at commit
+c613a17, the generator, sensing stage and follower extracted). The next table gives the
+largest difference of the three shifts and the slope of each run.
+
+.. list-table:: Benches' settings against a 20 ps step
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - Largest difference (%)
+     - Largest difference (mV of threshold)
+     - Slope, bench settings (%/mV)
+     - Slope, 20 ps step (%/mV)
+   * - tt
+     - +0.22
+     - +0.23
+     - 0.936
+     - 0.935
+   * - slow
+     - +0.15
+     - +0.23
+     - 0.638
+     - 0.638
+   * - fast
+     - -0.20
+     - -0.31
+     - 0.638
+     - 0.634
+   * - sf
+     - -0.27
+     - -0.89
+     - 0.309
+     - 0.306
+   * - fs
+     - +0.25
+     - +0.46
+     - 0.533
+     - 0.537
+
+The settings read within 0.3 % of the fine run at every corner, at most 0.89 mV of threshold at sf,
+where the slope is lowest, and the slope within 0.004 %/mV.
 
 The noise of the clocked circuit is not yet estimated. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the estimate will come from ``.noise``.

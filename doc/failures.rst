@@ -341,6 +341,53 @@ out of saturation by up to 182 mV, CKV ran at 106.2 to 121.8 MHz and the slope f
 The ring of 4.9 stays at L = 0.15 µm, now with nine stages, and the device-length rule is listed as
 open.
 
+4.17 Nine stages lost the supply compensation at slow
+-----------------------------------------------------
+
+The seven-stage VCO of 4.9 moved 1.60 % over the supply range at slow at a fixed converter input,
+against the chain's 12.5 mV of reading, and the ``supply`` row read 9.52 mV there. The nine-stage ring
+moves only 0.27 %, so the row was missed at slow: 13.08 mV with a floor of five 1/0.5 pfets,
+12.55 mV with nine 2/1 pfets, and 11.5 mV with the seven-stage VCO's converter and floor on nine
+stages (``signoff sim`` of the ``supply`` bench at slow). The cause is the follower, whose output
+lets VDD - PSENSE grow with the supply. A supply bleed of four 0.42/8 nfets in series from VR to VSS,
+their gates on EN, takes 1.2 to 2.1 µA off VR over the range at slow, and the row reads 3.5, 8.1 and
+0.8 mV at tt, slow and fast. In a deck of the VCO alone at slow, three, four and six 0.42/8 nfets in
+series slowed the ring by 4.5, 3.3 and 2.1 % over the range, and a single 0.42/8 by 15 %. The bleed raised the
+temperature drift at fast from 12.7 to 16.1 mV, and at sf, where the slope is 0.31 %/mV, it
+over-corrects: the ``supply`` bench at sf, run once outside CI, reads 14.6 mV (listed as
+``skew-environment``).
+
+4.18 Nine converter units
+-------------------------
+
+A converter of nine 10/1 units held the slope at sf (0.434 %/mV), but raised the ring to 519 MHz at
+slow, where the shifter's 0.42/0.3 pull-ups no longer rose in time and the duty cycle of CKV collapsed,
+and to 724 MHz at fs, +30 mV, within 12 % of the 818 MHz row. A faster ring also takes more time points
+in each 22 µs conversion. Five units and 0.84/0.3 pull-ups were adopted. Four units missed fmin at sf.
+
+4.19 fmin against the slope at sf
+---------------------------------
+
+At sf the follower leaves the converter nearly off at -30 mV (VA 0.48 V, VDD - PSENSE about 0.8 V),
+so the floor carries most of the ring's current, and every floor device that lifts fmin lowers the
+slope. The ``shift`` bench of the skew configuration gave these pairs of fmin and slope at sf: a floor
+of five 1/0.5 pfets, 122.6 MHz and 0.251 %/mV; nine 2/1 pfets, 115.4 MHz and 0.274 %/mV; with the
+supply bleed of 4.17 and nine 2/1 pfets, 87.4 MHz and 0.367 %/mV; with one more pfet of 0.42/0.5,
+0.5/0.5, 0.64/0.5 and 0.75/0.5, 99.7 and 0.314, 101.9 and 0.306, 104.5 and 0.300, and 105.7 MHz and
+0.294 %/mV; with two more 2/1, 109.7 MHz and 0.287 %/mV. The 0.5/0.5 was adopted, the one choice that
+meets both rows, by 1.9 % in fmin and 2 % in slope. The cause is the follower's output range against
+the converter's input, which is to be re-budgeted.
+
+4.20 Temperature, supply and wake at sf
+---------------------------------------
+
+The benches of ``signoff/ilivet.toml`` were run once at sf and fs through
+``signoff/crossings/ilivet_skew_crossings.toml``, outside CI. At fs every row is met (temperature
+8.2 mV, supply 7.9 mV, wake 0.36 µs, idle 2.0 nA). At sf the reading moves 91.7 mV over 0 to 70 °C, because the
+floor, which follows the PTAT generator, carries most of the ring's current and the slope is
+0.31 %/mV. The supply drift is 14.6 mV (4.17), and wake at +30 mV takes 1.10 µs. These are listed as
+``skew-environment``, with the same cause as 4.19.
+
 5. Conversion logic
 ===================
 
@@ -521,6 +568,17 @@ during that point only, and its window opens after 0.3 µs instead of 1 µs. At 
 from EN had not settled at 1.0 µs (PSENSE 1.8 mV away from the operating point at -30 mV), which the
 ``wake`` row also shows. With a 1.0 µs settling time instead of 0.3 µs the figures at slow were the same
 to 0.1 mV and 0.1 MHz.
+
+6.7 Dropped ring edges at sf
+----------------------------
+
+At sf the ``shift`` bench (trapezoidal, trtol = 1, 1 ns print step, no step limit) read 21.3, 13.3
+and 48.8 MHz at -30, 0 and +30 mV from periods scattered between 10 and 192 ns, where the same deck
+with a 20 ps step limit ran at a steady 10.677 ns. Without a step limit the integration stepped over
+edges of the ring on its 0.85 V rail, and nothing rejected a period set with a dropped edge. Every frequency and settling
+measurement now fails its run when a period lies more than 25 % from the median, and a test reads the
+recorded waveform of that run. ``make step-check`` compares the benches' settings with a 20 ps step at
+reltol = 1e-4 at each corner; its figures are in the datasheet, section 7.
 
 7. Model, logic bench and flow
 ==============================
