@@ -147,8 +147,8 @@ bleed. The VCO's netlist holds these parts:
        nearly off. A bias, not a ratio. More floor lowers the slope at sf and adds PTAT drift
    * - Supply bleed
      - four 0.42/8 nfets in series from VR to VSS, gates on EN
-     - Takes 1.2 to 2.1 µA off VR over 1.62 to 1.98 V at slow, so the VCO slows 2.9 % over the supply
-       range at a fixed converter input and cancels part of the chain's supply term
+     - Takes 1.2 to 2.1 µA off VR over 1.62 to 1.98 V at slow, so the VCO slows 2.8 % over the supply
+       range at a fixed converter input (``supply`` bench) and cancels part of the chain's 12.5 mV
    * - Rail
      - 0.42/1 nfet that empties VR while EN is low, and a 5/5 nfet capacitor of about 0.2 pF on VR
      - Idle current, and smooth stage currents
@@ -295,6 +295,12 @@ Two inverters restore the ring's edges. Two static toggle flip-flops of clocked-
 with clocked keepers divide by 4. Every device is at L = 0.5 µm, with the W/L of an earlier
 L = 0.3 µm cut (unit 0.7/0.5 nfet and 1.4/0.5 pfet). The prescaler has no reset, and its starting
 phase moves the count by at most one.
+
+The longer devices cost power where the ring is fast. On the ``shift`` bench at 0 mV the core drew
+221 µW at fs with the L = 0.3 µm prescaler and 297 µW with this one (the CI run of section 5). The
+power row is stated at tt only, where a conversion draws 166 µW. A trial with minimum keepers and a
+second divider at 3/5 of the width drew 24 µW less at fs, but put the prescaler_shift row at its
+limit of one edge at fast, and it was not adopted.
 
 4.6 Conversion logic (ilivet_ctrl)
 -----------------------------------
@@ -1109,6 +1115,12 @@ largest difference of the three shifts and the slope of each run.
 The settings read within 0.3 % of the fine run at every corner, at most 0.89 mV of threshold at sf,
 where the slope is lowest, and the slope within 0.004 %/mV.
 
+The clean-clone CI run took 1592 s at commit aa18209, before the period check, the step check and
+the nine-stage VCO, and 1406 s at commit b95f1fd on this machine's 8 cores. In the latter the longest
+run was ``convert`` at fast (656 s), and the runs took 130 min of one ngspice thread in all, taken
+from the file times of each run folder, against 150 min, so that a 2-core machine finishes within
+CI's 120 minutes.
+
 The noise of the clocked circuit is not yet estimated. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the estimate will come from ``.noise``.
 
@@ -1212,7 +1224,7 @@ read as signal, so a site is compared with its own reference count or converted 
 and the count at zero shift differs between corners as section 5 shows. The prescaler has no reset,
 so its starting phase moves a count by at most one edge.
 
-The next table gives the count to expect, from the clean-clone CI run of commit aa18209. The count at
+The next table gives the count to expect, from the clean-clone CI run of commit b95f1fd. The count at
 zero shift comes from whole conversions on transistors (row conversion), and the counts per mV from
 the model at each corner (row model_counts) and from whole conversions at tt (row reading).
 
@@ -1225,17 +1237,20 @@ the model at each corner (row model_counts) and from whole conversions at tt (ro
      - slow
      - fast
    * - Count at 0 mV (schematic VCO and prescaler, other blocks extracted)
-     - 951
-     - 1341
-     - 793
+     - 1115
+     - 1479
+     - 989
    * - Counts per mV, model
-     - 10.42
-     - 9.58
-     - 6.62
+     - 10.45
+     - 9.38
+     - 6.38
    * - Counts per mV, whole conversions
-     - 10.42
+     - 10.43
      - not run
      - not run
+
+At sf and fs no conversion is run. From the ``shift`` bench's CKV at 0 mV in the same run (106.0 and
+412.3 MHz), a count would be about 530 and 2060, and the counts per mV about 1.6 and 11.
 
 OVF is set when the counter saturates at 4095. The VCO's frequency is held below 818 MHz over the
 reading range at every corner (row vco_fmax), so a count of 4095 is not reached there, and OVF marks

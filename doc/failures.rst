@@ -351,9 +351,11 @@ moves only 0.27 %, so the row was missed at slow: 13.08 mV with a floor of five 
 stages (``signoff sim`` of the ``supply`` bench at slow). The cause is the follower, whose output
 lets VDD - PSENSE grow with the supply. A supply bleed of four 0.42/8 nfets in series from VR to VSS,
 their gates on EN, takes 1.2 to 2.1 µA off VR over the range at slow, and the row reads 3.5, 8.1 and
-0.8 mV at tt, slow and fast. In a deck of the VCO alone at slow, three, four and six 0.42/8 nfets in
+0.8 mV at tt, slow and fast (3.4, 7.8 and 1.1 mV with the L = 0.5 µm prescaler in the CI run of
+commit b95f1fd). In a deck of the VCO alone at slow, three, four and six 0.42/8 nfets in
 series slowed the ring by 4.5, 3.3 and 2.1 % over the range, and a single 0.42/8 by 15 %. The bleed raised the
-temperature drift at fast from 12.7 to 16.1 mV, and at sf, where the slope is 0.31 %/mV, it
+temperature drift at fast from 12.7 to 16.1 mV (19.4 mV with the floor trim of 4.19 and the
+L = 0.5 µm prescaler, against 20 mV), and at sf, where the slope is 0.31 %/mV, it
 over-corrects: the ``supply`` bench at sf, run once outside CI, reads 14.6 mV (listed as
 ``skew-environment``).
 
