@@ -85,6 +85,11 @@ xload ck4 0 0 vdd vdd ck4_load sky130_fd_sc_hd__inv_1
 """
 
 
+def shift_tag(shift_mv):
+    """A shift's name in figure names: m30, 0, p30."""
+    return f"{'m' if shift_mv < 0 else 'p'}{abs(shift_mv)}" if shift_mv else "0"
+
+
 def enable_held(vdd, source="ven"):
     return f"alter {source} dc = {vdd:g}"
 

@@ -135,7 +135,7 @@ def main():
     sense = loop_gain(cells, "sense", LOOPS["sense"], SHIFTS_MV)
     margins = [phase_margin(*result) for result in sense]
     for shift, margin, (_, size, _) in zip(SHIFTS_MV, margins, sense):
-        tag = f"{'m' if shift < 0 else 'p'}{abs(shift)}" if shift else "0"
+        tag = bench.shift_tag(shift)
         bench.figure(f"sense_pm_{tag}_deg", margin)
         bench.figure(f"sense_dc_gain_{tag}", size[0])
     bench.figure("sense_pm_deg", min(margins))

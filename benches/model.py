@@ -27,7 +27,7 @@ SUPPLIES_V = [1.62, 1.8, 1.98]
 COMPARE_SHIFTS_MV = [-30, 0, 30]
 
 # The block runs start from their operating point with no generator start, and
-# read within 0.2 % of the core benches' 0.3 + 0.5 us over 0.2 + 0.3 us.
+# read within 0.2 % of the core benches' 0.3 + 0.3 us over 0.2 + 0.3 us.
 BLOCK_SETTLE = 0.2e-6
 BLOCK_WINDOW = 0.3e-6
 
@@ -339,8 +339,7 @@ def tag(point, corner_temp, corner_vdd):
         return f"{point['temp']:g}c"
     if abs(point["vdd"] - corner_vdd) > 1e-9:
         return f"{point['vdd']:g}v".replace(".", "p")
-    shift = point["shift"]
-    return f"{'m' if shift < 0 else 'p'}{abs(shift)}mv" if shift else "0mv"
+    return bench.shift_tag(point["shift"]) + "mv"
 
 
 # ------------------------------------------------------------------------------

@@ -24,7 +24,7 @@ def main():
     # gain chain and levels
     bench.figure("sense_gain_vv", measure.secant_sensitivity(SHIFTS_MV, [result["va"] for result in results]))
     for shift, result in zip(SHIFTS_MV, results):
-        tag = f"{'m' if shift < 0 else 'p'}{abs(shift)}" if shift else "0"
+        tag = bench.shift_tag(shift)
         bench.figure(f"f_{tag}_mhz", result["f"] / 1e6)
         bench.figure(f"va_{tag}_v", result["va"])
         bench.figure(f"psense_{tag}_v", result["psense"])
@@ -34,7 +34,7 @@ def main():
     for label, value in results[1]["ratios"].items():
         bench.figure(f"ratio_{label}", value)
     for shift, result in zip(SHIFTS_MV, results):
-        tag = f"{'m' if shift < 0 else 'p'}{abs(shift)}" if shift else "0"
+        tag = bench.shift_tag(shift)
         bench.figure(f"margin_{tag}_mv", result["margin"][0] * 1e3)
     least = min((result["margin"] + (shift,) for shift, result in zip(SHIFTS_MV, results)))
     bench.figure("margin_min_mv", least[0] * 1e3)

@@ -34,10 +34,6 @@ def timed_run(cells, name, **settings):
     return frequencies, error, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
-def tag(shift):
-    return f"{'m' if shift < 0 else 'p'}{abs(shift)}" if shift else "0"
-
-
 def main():
     cells = bench.corner()
 
@@ -48,7 +44,7 @@ def main():
     bench.figure("fine_cpu_s", fine_cpu)
     for label, frequencies in (("bench", bench_hz), ("fine", fine_hz)):
         for shift, value in zip(SHIFTS_MV, frequencies or []):
-            bench.figure(f"f_{label}_{tag(shift)}_mhz", value / 1e6)
+            bench.figure(f"f_{label}_{bench.shift_tag(shift)}_mhz", value / 1e6)
 
     if fine_hz:
         bench.figure("fine_slope_pct_mv", measure.slope_pct_per_mv(SHIFTS_MV, fine_hz))
@@ -60,8 +56,8 @@ def main():
     _, rows = compare(SHIFTS_MV, bench_hz, fine_hz)
     bench.figure("bench_slope_pct_mv", measure.slope_pct_per_mv(SHIFTS_MV, bench_hz))
     for row in rows:
-        bench.figure(f"diff_{tag(row['shift'])}_pct", row["pct"])
-        bench.figure(f"diff_{tag(row['shift'])}_mv", row["mv"])
+        bench.figure(f"diff_{bench.shift_tag(row['shift'])}_pct", row["pct"])
+        bench.figure(f"diff_{bench.shift_tag(row['shift'])}_mv", row["mv"])
     print(f"{'shift (mV)':>10} {'bench (MHz)':>12} {'fine (MHz)':>12} {'diff (%)':>9} {'diff (mV)':>10}", file=sys.stderr)
     for row in rows:
         print(f"{row['shift']:>10d} {row['bench'] / 1e6:>12.3f} {row['fine'] / 1e6:>12.3f} {row['pct']:>9.3f} "

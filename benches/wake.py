@@ -88,10 +88,6 @@ def worst(settles):
     return shift, settles[shift]
 
 
-def tag(shift):
-    return f"{'m' if shift < 0 else 'p'}{abs(shift)}" if shift else "0"
-
-
 def main():
     cells = bench.corner()
     devices = bench.pair(cells["netlist"])
@@ -100,7 +96,7 @@ def main():
     folder = Path(cells["dir"])
     settles = {shift: settle_time(folder / f"wake{index}.dat", cells["vdd"]) for index, shift in enumerate(SHIFTS_MV)}
     for shift in SHIFTS_MV:
-        bench.figure(f"settle_{tag(shift)}_us", settles[shift] * 1e6)
+        bench.figure(f"settle_{bench.shift_tag(shift)}_us", settles[shift] * 1e6)
     shift, longest = worst(settles)
     bench.figure("settle_us", longest * 1e6)
     print(f"longest wake at {shift:+d} mV", file=sys.stderr)

@@ -89,7 +89,7 @@ def test_worst_of_nothing_fails():
 
 
 def test_tags():
-    assert [wake.tag(shift) for shift in wake.SHIFTS_MV] == ["m30", "0", "p30"]
+    assert [wake.bench.shift_tag(shift) for shift in wake.SHIFTS_MV] == ["m30", "0", "p30"]
 
 
 # ------------------------------------------------------------------------------
