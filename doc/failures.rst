@@ -390,6 +390,15 @@ floor, which follows the PTAT generator, carries most of the ring's current and 
 0.31 %/mV. The supply drift is 14.6 mV (4.17), and wake at +30 mV takes 1.10 µs. These are listed as
 ``skew-environment``, with the same cause as 4.19.
 
+4.21 Prescaler power at L = 0.5 µm
+---------------------------------
+
+With every prescaler device at L = 0.5 µm and the W/L of the L = 0.3 µm cut, the core drew 297 µW at
+fs, 0 mV on the ``shift`` bench against 221 µW before, and 166 µW in a conversion at tt against the
+200 µW row. A trial with minimum 0.42/0.5 keepers and a second divider at 3/5 of the width drew 24 µW
+less at fs, but its ``prescaler_shift`` figure at fast rose from 0.5 to 1 edge, the row's limit, so it
+was not adopted. The power at fs is stated in the datasheet, section 4.5.
+
 5. Conversion logic
 ===================
 
