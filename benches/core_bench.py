@@ -174,7 +174,7 @@ def read_point(folder, index, names, vdd, stop):
 RATIOS = [
     ("sense_p2_pb", "ilivet_sense", ["xcore", "xsense"], ("VA", "VBP"), ("NB", "VBP"), 2),
     ("sense_pl_pb", "ilivet_sense", ["xcore", "xsense"], ("GA", "VBP"), ("NB", "VBP"), 1),
-    ("sense_ns_nb", "ilivet_sense", ["xcore", "xsense"], ("S1", "NB"), ("NB", "NB"), 2),
+    ("sense_ns_nb", "ilivet_sense", ["xcore", "xsense"], ("S1", "NB"), ("NBD", "NB"), 2),
     ("sense_pair_a_b", "ilivet_sense", ["xcore", "xsense"], ("X", "GA"), ("VA", "VA"), 1),
     ("bias_p1_p0", "ilivet_bias", ["xcore", "xbias"], ("VBP", "VBP"), ("VN", "VBP"), 1),
     ("bias_pc_p0", "ilivet_bias", ["xcore", "xbias"], ("VCAS", "VBP"), ("VN", "VBP"), 1 / 3),

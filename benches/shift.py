@@ -33,6 +33,12 @@ def main():
     # mirror ratios at zero shift, and the smallest saturation margin of the chain
     for label, value in results[1]["ratios"].items():
         bench.figure(f"ratio_{label}", value)
+
+    # pair A's current over pair B's, the farthest from one
+    splits = [result["ratios"]["sense_pair_a_b"] for result in results]
+    for shift, value in zip(SHIFTS_MV, splits):
+        bench.figure(f"pair_split_{bench.shift_tag(shift)}", value)
+    bench.figure("pair_split", max(splits, key=lambda value: abs(value - 1)))
     for shift, result in zip(SHIFTS_MV, results):
         tag = bench.shift_tag(shift)
         bench.figure(f"margin_{tag}_mv", result["margin"][0] * 1e3)

@@ -11,7 +11,11 @@ LAYERS = {
     "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
     "via":   (68, 44), "met2":  (69, 20), "nsdm":  (93, 44), "psdm":  (94, 20),
     "npc":   (95, 20), "rpm":   (86, 20), "polyres": (66, 13), "m2label": (69, 5),
+    "lvtn":  (125, 44),
 }
+
+# device kinds: nfet_01v8, pfet_01v8 and nfet_01v8_lvt
+MOS = ("n", "p", "nlvt")
 
 TRACK   = 0.26
 PITCH   = 0.50
@@ -62,8 +66,10 @@ def mosfet(canvas, x0, y0, w, l, kind, drain, gate, source):
     sd = 0.29
     width = 2 * sd + l
     canvas.box("diff", x0, y0, x0 + width, y0 + w)
-    implant = "nsdm" if kind == "n" else "psdm"
+    implant = "psdm" if kind == "p" else "nsdm"
     canvas.box(implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + w + 0.125)
+    if kind == "nlvt":
+        canvas.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + width + 0.18, y0 + w + 0.18)
 
     xs, xd, xg = x0 + 0.145, x0 + width - 0.145, x0 + sd + l / 2
     ys = column(canvas, xs, y0 + 0.06, y0 + w - 0.06, "licon")
@@ -116,8 +122,8 @@ def resistor(canvas, x0, y0, length, first, second):
 # Rows and channels
 # ------------------------------------------------------------------------------
 def draw_row(canvas, y0, items, local=()):
-    # items are ("n"|"p", w, l, d, g, s), ("tap", kind, net[, height]) or ("res", l, a, b)
-    height = max([it[1] for it in items if it[0] in "np"] + [0.41, 0.35])
+    # items are (kind, w, l, d, g, s), ("tap", kind, net[, height]) or ("res", l, a, b)
+    height = max([it[1] for it in items if it[0] in MOS] + [0.41, 0.35])
     x = 0.0
     pins = []
     previous = None
@@ -128,7 +134,7 @@ def draw_row(canvas, y0, items, local=()):
             for layer in ("rpm", "psdm", "npc"):
                 canvas.box(layer, x - GAP - 0.2, y0 + 0.175 - 0.635, x + 0.2, y0 + 0.175 + 0.635)
         previous = it[0]
-        if it[0] in ("n", "p"):
+        if it[0] in MOS:
             width, found = mosfet(canvas, x, y0, it[1], it[2], it[0], it[3], it[4], it[5])
         elif it[0] == "tap":
             width, found = tap(canvas, x, y0, *it[1:])
@@ -155,10 +161,10 @@ def local_nets(rows):
     count = {}
     for items in rows:
         for it in items:
-            for net in ((it[3], it[5]) if it[0] in "np" else (it[2],) if it[0] == "tap" else (it[2], it[3])):
+            for net in ((it[3], it[5]) if it[0] in MOS else (it[2],) if it[0] == "tap" else (it[2], it[3])):
                 count[net] = count.get(net, 0) + 1
         for it in items:
-            if it[0] in "np":
+            if it[0] in MOS:
                 count[it[4]] = count.get(it[4], 0) + 1
     local = set()
     for items in rows:
@@ -180,14 +186,14 @@ def draw_cell(layout, name, rows):
         # nets of each channel
         below = []
         for it in items:
-            if it[0] in ("n", "p"):
+            if it[0] in MOS:
                 below += [it[3], it[5]]
             elif it[0] == "tap":
                 below.append(it[2])
             else:
                 below += [it[2], it[3]]
         below = [net for net in dict.fromkeys(below) if net not in local]
-        above = list(dict.fromkeys(it[4] for it in items if it[0] in ("n", "p")))
+        above = list(dict.fromkeys(it[4] for it in items if it[0] in MOS))
 
         # channel under the row, row, channel over it
         below_tracks = {net: y + k * PITCH for k, net in enumerate(reversed(below))}
@@ -241,6 +247,10 @@ def p(w, l, d, g, s):
     return ("p", w, l, d, g, s)
 
 
+def nlvt(w, l, d, g, s):
+    return ("nlvt", w, l, d, g, s)
+
+
 PTAP = ("tap", "p", "VSS")
 NTAP = ("tap", "n", "VDD")
 
@@ -270,11 +280,15 @@ DUMMY = n(0.42, 0.15, "VSS", "VSS", "VSS")
 PAIR_A = n(0.42, 0.15, "X", "GA", "VSS")
 PAIR_B = n(0.42, 0.15, "VA", "VA", "S1")
 
+NS = n(2, 4, "S1", "NB", "VSS")
+NL = nlvt(10, 1, "GA", "GA", "S1")
+NX = nlvt(10, 1, "NB", "NB", "NBD")
+
 SENSE = [
     [PTAP, DUMMY, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY, PTAP,
      n(4, 4, "VSS", "VA", "VSS"), PTAP],
-    [PTAP, n(4, 2, "S1", "NB", "VSS"), n(4, 2, "NB", "NB", "VSS"), n(4, 2, "S1", "NB", "VSS"), PTAP,
-     n(4, 2, "VA", "VCAS", "X"), n(10, 2, "GA", "GA", "S1"), PTAP],
+    [PTAP, NS, n(2, 4, "NBD", "NB", "VSS"), NS, PTAP, n(4, 2, "VA", "VCAS", "X"), PTAP],
+    [PTAP] + [NL] * 4 + [NX] * 2 + [NL] * 4 + [PTAP],
     [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), n(1, 1, "VA", "ENB", "VSS"), n(1, 1, "NB", "ENB", "VSS"),
      n(1, 1, "GA", "ENB", "VSS"), PTAP],
     [NTAP, p(4, 2, "VA", "VBP", "VDD"), p(4, 2, "GA", "VBP", "VDD"), p(4, 2, "NB", "VBP", "VDD"),
