@@ -22,7 +22,7 @@ xp2b  VA   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16   as=1.16 
 * PL: one unit into the level-shift diode
 xpl   GA   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
 * PB, NB: one unit to bias the sink. NX lifts NB's drain to about S1, the
-* drain level of NS. With NB a plain diode the sink's drain sat about 0.35 V
+* drain level of NS. With NB a plain diode the sink's drain sat about 0.45 V
 * below NB's, and it copied 8 % low at L = 2 um and 5 % low at 4 um.
 xpb   NB   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
 xnb   NBD  NB   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58

@@ -96,19 +96,22 @@ which both speed up. The ``temp`` bench prints each block's share at every corne
 --------------------------------
 
 The pair is four fingers of 0.42 × 0.15 µm, two for each device. Pair B is a diode from VA to node S1,
-and pair A, below the cascode N3, has its gate lifted above S1 by the long diode NL. Both pair devices
-carry one unit, so their threshold drops add and dVA/dVth is about 1 + nB/nL, 1.95 V/V. VA sits near
-0.75 V at tt. A negative loop through pair A's gates regulates the current split, and its phase
+and pair A, below the cascode N3, has its gate lifted above S1 by the diode NL. Both pair devices
+carry one unit, so their threshold drops add and dVA/dVth is about 1 + nB/nL, 1.98 V/V. VA sits near
+0.95 V at tt. A negative loop through pair A's gates regulates the current split, and its phase
 margin has a row of its own. While EN is low, VA is parked at VSS, because holding any higher level
 would draw current.
 
-Every current ratio is built from repeated 4/2 units, because the kit's width bins make a wider device
-no true multiple. P2 is two pfet units, PL and PB one each, NS two nfet units of NB, and NL two 10/2
-devices. Pair A's source is on VSS, while pair B's source S1 is held by NS 63 to 171 mV above VSS over
-corners and ±30 mV, so pair B's body effect is part of the sensitivity. A run of the ``shift`` bench
-at tt on the schematic, with a copy of the stage whose pair B has its body on S1, gave dVA/dVth of
-1.815 V/V against 1.967 V/V as built, so the body effect gives 0.15 V/V (8 %) of the stage's gain and
-0.36 V/V of the sensor output (3.52 against 3.88 V/V).
+Every current ratio is built from repeated units, because the kit's width bins make a wider device
+no true multiple. P2 is two 4/2 pfet units and PL and PB one each, NS is two 2/4 nfet units of NB,
+and NL is eight 10/1 lvt nfets. Pair B's current is NS's less NL's, so NS must copy NB within about
+2.5 % for the split to hold within 10 %. NL's lvt devices drop about 0.16 V less than a standard
+nfet, which lifts S1 to 174 to 364 mV over the five corners and ±30 mV and keeps NS in saturation.
+NB's drain is held near S1 by the lvt diode NX in series with it, so NS and NB copy at alike drain
+voltages. On the schematic stage with the generator, pair A's current over pair B's is 0.909 to
+1.032 over the five corners and ±30 mV, and NS keeps 106.6 mV of saturation margin at fast, -30 mV.
+The split measured on the whole core is in section 5. Pair B's source is on S1, so its body effect
+is part of the sensitivity.
 
 4.3 Follower (ilivet_follower)
 ------------------------------

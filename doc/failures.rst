@@ -36,6 +36,31 @@ The loops bench gave 57.5° of phase margin at slow, +30 mV, against the row's 6
 near the lifted gate GA. A MOS capacitor of about 130 fF on VA made VA the dominant node, and the
 margin at slow became 69.6° at every offset.
 
+1.4 Sink in triode and an uneven pair split
+-------------------------------------------
+
+NS, the sink under pair B and NL, had only S1 across it, 62 to 177 mV over tt, slow and fast and
+±30 mV, because S1 is pair A's gate drop less NL's. Its saturation margin was -8.6 mV at fast,
+-30 mV and -24.4 mV at sf, -30 mV. Pair B's current is NS's less NL's, so each percent that NS copied
+low took two from pair B, and the ``shift`` bench gave pair A's current over pair B's as 1.43, 1.36 and
+1.68 at tt, slow and fast at 0 mV, and 2.68 at sf. Runs of the generator and this stage alone at five
+corners and ±30 mV showed two causes. NS was near triode where S1 was low, and even with 100 mV of
+margin it copied NB 8 % low, because NB's drain sat at its gate, 0.45 V above S1 at tt. Longer units
+cut the second error only in part (5 % at L = 4 µm, with more saturation voltage). NL became lvt
+devices, which drop about 0.16 V less than the 10/2 nfet_01v8 did and lift S1 with them, and NB's
+drain is now held near S1 by a lvt diode NX in series, so NS and NB see alike drain voltages. VA rises
+by about 0.19 V with S1.
+
+1.5 Slow settling of the drain-matched sink
+-------------------------------------------
+
+The first sizing of 1.4 used 4/4 units for NB and NS and six 10/1 lvt units for NX, which put about
+110 µm² of gate on NB. In a transient of the generator and this stage from EN at slow, VA took 0.84 to
+0.91 µs to settle within 2 mV, against 0.27 µs with the first cut. With 2/4 units and two NX units VA
+settles in 0.12 to 0.25 µs at all five corners, and the split stays within 0.909 to 1.032 on the
+schematic. Eight NL units instead of four keep NS's margin at 106.6 mV at fast, -30 mV with the
+smaller units, whose saturation voltage is higher.
+
 2. Generator
 ============
 
