@@ -1,14 +1,65 @@
 # ------------------------------------------------------------------------------
 # supply.py   Reading over 1.62 to 1.98 V, with the chain's and the VCO's share
 # ------------------------------------------------------------------------------
+import math
+import sys
+
 import core_bench as bench
 import measure
 
 SUPPLIES_V = [1.62, 1.71, 1.80, 1.89, 1.98]
 SHIFTS_MV = [-30, 0, 30]
+
+# Every offset sweeps all five supplies. At tt, -30 mV the reading peaks at
+# 1.80 V and dips at 1.89 V, so the ends and the middle would not be sure to
+# give its spread there, and the full sweep stays within CI's time.
+SWEEPS_V = {shift: SUPPLIES_V for shift in SHIFTS_MV}
 STOP = bench.SETTLE + bench.WINDOW
 
 
+# ------------------------------------------------------------------------------
+# Points and offsets
+# ------------------------------------------------------------------------------
+def plan(sweeps, key, nominal):
+    """Slope points at the nominal value, then each offset's sweep, every point simulated once.
+
+    Returns the points and, for each offset, the index of each of its sweep values among them.
+    The slope points come first, in the order of the sweeps' offsets.
+    """
+    points = [{"shift": shift, key: nominal} for shift in sweeps]
+    places = {}
+    for shift, values in sweeps.items():
+        places[shift] = []
+        for value in values:
+            place = next((index for index, point in enumerate(points)
+                          if point["shift"] == shift and math.isclose(point[key], value, abs_tol=1e-9)), None)
+            if place is None:
+                points.append({"shift": shift, key: value})
+                place = len(points) - 1
+            places[shift].append(place)
+    return points, places
+
+
+def worst(drifts):
+    """The offset with the largest drift."""
+    if not drifts:
+        raise measure.MeasureError("no drift to judge")
+    return max(drifts, key=drifts.get)
+
+
+def referred(points, supplies, reference, nominal, gains):
+    """Reading and chain level of each point in mV of threshold from the reference point."""
+    hz_per_v, psense_gain = gains
+    readings, chain = [], []
+    for vdd, point in zip(supplies, points):
+        readings.append((point["f"] - reference["f"]) / hz_per_v * 1e3)
+        chain.append(((vdd - point["psense"]) - (nominal - reference["psense"])) / -psense_gain * 1e3)
+    return readings, chain
+
+
+# ------------------------------------------------------------------------------
+# VCO at fixed PSENSE
+# ------------------------------------------------------------------------------
 def vco_testbench(cells, vps):
     """Generator, VCO and prescaler, PSENSE held vps below VDD through 100 kohm, about the follower's own output resistance."""
     return f"""* ILIVET VCO at fixed PSENSE
@@ -47,31 +98,46 @@ def vco_alone(cells, vps):
     return frequencies
 
 
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
 def main():
     cells = bench.corner()
-    points = [{"shift": shift} for shift in SHIFTS_MV] + [{"shift": 0, "vdd": vdd} for vdd in SUPPLIES_V]
+    points, places = plan(SWEEPS_V, "vdd", cells["vdd"])
     _, results = bench.run_points(cells, points, "supply")
-    slope_points, supply_points = results[:3], results[3:]
-    low, mid, high = slope_points
+
+    # gains at the nominal supply
+    low, mid, high = results[:len(SHIFTS_MV)]
     span = (SHIFTS_MV[-1] - SHIFTS_MV[0]) * 1e-3
-    slope = (high["f"] - low["f"]) / (mid["f"] * span)
-    psense_gain = (high["psense"] - low["psense"]) / span
+    gains = ((high["f"] - low["f"]) / span, (high["psense"] - low["psense"]) / span)
+    slope = gains[0] / mid["f"]
 
-    # chain share: VDD - PSENSE referred to threshold
-    chain = [((vdd - point["psense"]) - (cells["vdd"] - mid["psense"])) / -psense_gain * 1e3
-             for vdd, point in zip(SUPPLIES_V, supply_points)]
-    whole = [(point["f"] / mid["f"] - 1) / slope * 1e3 for point in supply_points]
+    # Each offset's readings go through one gain in Hz/V, the corner's slope
+    # times f(0), so that a change of count reads the same in mV at every offset.
+    drifts, chains, readings = {}, {}, {}
+    for number, shift in enumerate(SHIFTS_MV):
+        sweep = [results[place] for place in places[shift]]
+        readings[shift], chain = referred(sweep, SWEEPS_V[shift], results[number], cells["vdd"], gains)
+        drifts[shift], chains[shift] = measure.spread(readings[shift]), measure.spread(chain)
+    shift = worst(drifts)
 
-    # VCO share at fixed VDD - PSENSE
+    # VCO share at fixed VDD - PSENSE, at zero offset only
     vco = vco_alone(cells, cells["vdd"] - mid["psense"])
     reference = vco[SUPPLIES_V.index(min(SUPPLIES_V, key=lambda vdd: abs(vdd - cells["vdd"])))]
 
-    bench.figure("drift_mv", measure.spread(whole))
-    bench.figure("chain_share_mv", measure.spread(chain))
-    bench.figure("vco_share_mv", measure.spread((frequency / reference - 1) / slope * 1e3 for frequency in vco))
-    bench.figure("vco_share_pct", measure.spread(frequency / reference * 100 for frequency in vco))
-    for vdd, value in zip(SUPPLIES_V, whole):
-        bench.figure(f"reading_{str(vdd).replace('.', 'p')}v_mv", value)
+    bench.figure("drift_mv", drifts[shift])
+    bench.figure("chain_share_mv", chains[shift])
+    print(f"largest supply drift at {shift:+d} mV", file=sys.stderr)
+    for offset in SHIFTS_MV:
+        tag = bench.shift_tag(offset)
+        bench.figure(f"drift_{tag}_mv", drifts[offset])
+        bench.figure(f"chain_share_{tag}_mv", chains[offset])
+    bench.figure("vco_share_0_mv", measure.spread((frequency / reference - 1) / slope * 1e3 for frequency in vco))
+    bench.figure("vco_share_0_pct", measure.spread(frequency / reference * 100 for frequency in vco))
+    for offset in SHIFTS_MV:
+        prefix = "" if offset == 0 else f"{bench.shift_tag(offset)}_"
+        for vdd, value in zip(SWEEPS_V[offset], readings[offset]):
+            bench.figure(f"reading_{prefix}{str(vdd).replace('.', 'p')}v_mv", value)
 
 
 if __name__ == "__main__":
