@@ -1,32 +1,40 @@
 # ------------------------------------------------------------------------------
 # temp.py   Reading over 0 to 70 C, with each block's share
 # ------------------------------------------------------------------------------
+import sys
+
 import core_bench as bench
 import measure
+import supply
 
 TEMPS_C = [0, 17.5, 35, 52.5, 70]
 SHIFTS_MV = [-30, 0, 30]
 
+# Every offset sweeps all five temperatures. The reading is not monotonic over
+# 0 to 70 C at slow at each offset and at tt, +30 mV, so the ends and the middle
+# would not be sure to give its spread there.
+SWEEPS_C = {shift: TEMPS_C for shift in SHIFTS_MV}
+
 
 def referred(results, reference, gains):
     """Each point's VA, PSENSE and frequency referred to threshold, in mV from the reference point."""
-    va_gain, psense_gain, slope = gains
+    va_gain, psense_gain, hz_per_v = gains
     rows = []
     for result in results:
         rows.append({
             "va": (result["va"] - reference["va"]) / va_gain * 1e3,
             "psense": (result["psense"] - reference["psense"]) / psense_gain * 1e3,
-            "f": (result["f"] / reference["f"] - 1) / slope * 1e3,
+            "f": (result["f"] - reference["f"]) / hz_per_v * 1e3,
         })
     return rows
 
 
 def gains(results):
-    """Signed gains over -30..+30 mV: V/V for VA and PSENSE, fraction of f(0) per V for frequency."""
-    low, mid, high = results
+    """Signed gains over -30..+30 mV: V/V for VA and PSENSE, Hz/V for frequency."""
+    low, _, high = results
     span = (SHIFTS_MV[-1] - SHIFTS_MV[0]) * 1e-3
     return ((high["va"] - low["va"]) / span, (high["psense"] - low["psense"]) / span,
-            (high["f"] - low["f"]) / (mid["f"] * span))
+            (high["f"] - low["f"]) / span)
 
 
 def shares(rows):
@@ -41,14 +49,29 @@ def shares(rows):
 
 def main():
     cells = bench.corner()
-    points = [{"shift": shift, "temp": cells["temp"]} for shift in SHIFTS_MV] + [{"shift": 0, "temp": temp} for temp in TEMPS_C]
+    points, places = supply.plan(SWEEPS_C, "temp", cells["temp"])
     _, results = bench.run_points(cells, points, "temp")
-    slope_points, temp_points = results[:3], results[3:]
-    rows = referred(temp_points, slope_points[1], gains(slope_points))
-    for name, value in shares(rows).items():
+    slope_points = results[:len(SHIFTS_MV)]
+    chain_gains = gains(slope_points)
+
+    # drift and shares at each offset
+    rows, figures = {}, {}
+    for number, shift in enumerate(SHIFTS_MV):
+        rows[shift] = referred([results[place] for place in places[shift]], slope_points[number], chain_gains)
+        figures[shift] = shares(rows[shift])
+    shift = supply.worst({offset: figures[offset]["drift_mv"] for offset in SHIFTS_MV})
+
+    for name, value in figures[shift].items():
         bench.figure(name, value)
-    for temp, row in zip(TEMPS_C, rows):
-        bench.figure(f"reading_{str(temp).replace('.', 'p')}c_mv", row["f"])
+    print(f"largest temperature drift at {shift:+d} mV", file=sys.stderr)
+    for offset in SHIFTS_MV:
+        tag = bench.shift_tag(offset)
+        for name, value in figures[offset].items():
+            bench.figure(name.replace("_mv", f"_{tag}_mv"), value)
+    for offset in SHIFTS_MV:
+        prefix = "" if offset == 0 else f"{bench.shift_tag(offset)}_"
+        for temp, row in zip(SWEEPS_C[offset], rows[offset]):
+            bench.figure(f"reading_{prefix}{str(temp).replace('.', 'p')}c_mv", row["f"])
 
 
 if __name__ == "__main__":

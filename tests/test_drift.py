@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 import supply  # noqa: E402
+import temp  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -24,6 +25,20 @@ def test_plan_reuses_the_nominal_point_of_each_offset():
     assert places[-30][1] == 0 and places[0][2] == 1 and places[30][1] == 2
     for shift, values in sweeps.items():
         assert [points[place] for place in places[shift]] == [{"shift": shift, "vdd": value} for value in values]
+
+
+def test_plan_simulates_no_point_twice():
+    for nominal in (0.0, 27.0, 70.0):
+        points, places = supply.plan(temp.SWEEPS_C, "temp", nominal)
+        keys = [(point["shift"], point["temp"]) for point in points]
+        assert len(keys) == len(set(keys))
+        assert all(len(places[shift]) == len(temp.SWEEPS_C[shift]) for shift in temp.SHIFTS_MV)
+
+
+@pytest.mark.parametrize("nominal, count", [(27.0, 18), (0.0, 15), (70.0, 15)])
+def test_plan_counts_at_the_corners(nominal, count):
+    points, _ = supply.plan(temp.SWEEPS_C, "temp", nominal)
+    assert len(points) == count
 
 
 def test_plan_matches_a_value_read_from_text():
@@ -71,6 +86,12 @@ def test_supply_referral_uses_one_gain_at_every_offset():
     high = supply.referred([{"f": 250e6, "psense": 1.0}, {"f": 251e6, "psense": 1.0}], [1.8, 1.8],
                            {"f": 250e6, "psense": 1.0}, 1.8, (2e9, -4.0))[0]
     assert measure.spread(low) == pytest.approx(measure.spread(high))
+
+
+def test_temperature_gains():
+    results = [{"va": 0.86, "psense": 1.30, "f": 90e6}, {"va": 0.80, "psense": 1.20, "f": 100e6},
+               {"va": 0.74, "psense": 1.06, "f": 112e6}]
+    assert temp.gains(results) == pytest.approx((-2.0, -4.0, 22e6 / 0.06))
 
 
 def test_tags():

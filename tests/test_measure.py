@@ -237,10 +237,10 @@ def test_temperature_shares():
 
 
 def test_temperature_referral():
-    # VA gain 2 V/V, PSENSE gain -4 V/V, slope 0.5 %/mV: 10 mV of drift everywhere
+    # VA gain 2 V/V, PSENSE gain -4 V/V, 0.5 %/mV of 100 MHz: 10 mV of drift everywhere
     reference = {"va": 0.8, "psense": 1.2, "f": 100e6}
     result = {"va": 0.82, "psense": 1.16, "f": 105e6}
-    row = temp.referred([result], reference, (2.0, -4.0, 5.0))[0]
+    row = temp.referred([result], reference, (2.0, -4.0, 5e8))[0]
     assert row == pytest.approx({"va": 10.0, "psense": 10.0, "f": 10.0})
 
 
