@@ -6,8 +6,8 @@ import measure
 
 # VA of the sensing stage at zero shift (shift bench, the crossings on the
 # extracted stage), and the step that a 30 mV pair shift gives through its 1.97 V/V
-VA_LEVEL_V = {"tt": 0.7573, "slow": 0.8950, "fast": 0.6354,
-              "ss_high_supply": 0.8972, "ff_low_supply": 0.6330, "ss_low_rc": 0.9087, "ff_high_rc": 0.6214}
+VA_LEVEL_V = {"tt": 0.953, "slow": 1.082, "fast": 0.843,
+              "ss_high_supply": 1.086, "ff_low_supply": 0.840, "ss_low_rc": 1.099, "ff_high_rc": 0.826}
 STEP_MV = (-59, 0, 59)
 
 

@@ -11,11 +11,11 @@ LAYERS = {
     "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
     "via":   (68, 44), "met2":  (69, 20), "nsdm":  (93, 44), "psdm":  (94, 20),
     "npc":   (95, 20), "rpm":   (86, 20), "polyres": (66, 13), "m2label": (69, 5),
-    "lvtn":  (125, 44),
+    "lvtn":  (125, 44), "hvi":   (75, 20),
 }
 
-# device kinds: nfet_01v8, pfet_01v8 and nfet_01v8_lvt
-MOS = ("n", "p", "nlvt")
+# device kinds: nfet_01v8, pfet_01v8, nfet_01v8_lvt and the thick-oxide nfet_g5v0d10v5
+MOS = ("n", "p", "nlvt", "n5")
 
 TRACK   = 0.26
 PITCH   = 0.50
@@ -70,6 +70,9 @@ def mosfet(canvas, x0, y0, w, l, kind, drain, gate, source):
     canvas.box(implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + w + 0.125)
     if kind == "nlvt":
         canvas.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + width + 0.18, y0 + w + 0.18)
+    if kind == "n5":
+        # the thick-oxide marker over the whole device, its gate contact included
+        canvas.box("hvi", x0 - 0.3, y0 - 0.3, x0 + width + 0.3, y0 + w + 0.335 + 0.5)
 
     xs, xd, xg = x0 + 0.145, x0 + width - 0.145, x0 + sd + l / 2
     ys = column(canvas, xs, y0 + 0.06, y0 + w - 0.06, "licon")
@@ -251,6 +254,10 @@ def nlvt(w, l, d, g, s):
     return ("nlvt", w, l, d, g, s)
 
 
+def n5(w, l, d, g, s):
+    return ("n5", w, l, d, g, s)
+
+
 PTAP = ("tap", "p", "VSS")
 NTAP = ("tap", "n", "VDD")
 
@@ -305,10 +312,10 @@ def rows_of(items, size):
     return [items[k:k + size] for k in range(0, len(items), size)]
 
 
-RESISTORS = pieces(18.33, 2, "FS", "RS2", "RS") + [("res", 18.34, "RS2", "VSS")] + pieces(23, 5, "PD", "PSENSE", "RL")
+RESISTORS = pieces(25.92, 2, "FS", "RS2", "RS") + [("res", 25.91, "RS2", "VSS")] + pieces(31.47, 5, "PD", "PSENSE", "RL")
 
-NM_IN = n(8, 1, "FN", "FN", "VSS")
-NM_OUT = n(8, 1, "PSENSE", "FN", "VSS")
+NM_IN = n(4, 4, "FN", "FN", "VSS")
+NM_OUT = n(4, 4, "PSENSE", "FN", "VSS")
 PL = p(20, 1, "PD", "PD", "VDD")
 TALL_NTAP = ("tap", "n", "VDD", 20)
 
@@ -316,8 +323,8 @@ FOLLOWER = rows_of(RESISTORS, 2) + [
     # Tracks follow the order of the devices, which keeps FN's tracks off ENB's.
     # ENB falls at wake and pulled FN 0.25 V below VSS through 24 fF.
     [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), PTAP, NM_OUT, NM_IN, NM_OUT, PTAP, n(8, 4, "FN", "EN", "FN"),
-     PTAP, n(2, 4, "FD", "VA", "FS"), n(1, 1, "FN", "ENB", "VSS"), PTAP],
-    [NTAP, p(8, 1, "FD", "FD", "VDD"), p(8, 1, "FN", "FD", "VDD"), NTAP,
+     PTAP, n5(8, 4, "FD", "VA", "FS"), PTAP, n(1, 1, "FN", "ENB", "VSS"), PTAP],
+    [NTAP, p(4, 4, "FD", "FD", "VDD"), p(4, 4, "FN", "FD", "VDD"), NTAP,
      p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "PSENSE", "EN", "VDD"), p(1, 1, "FD", "EN", "VDD"), NTAP],
     # full-height taps keep every point of the 20 um units within 15 um of one
     [TALL_NTAP] + [PL] * 5 + [TALL_NTAP] + [PL] * 5 + [TALL_NTAP],
