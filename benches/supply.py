@@ -10,10 +10,15 @@ import measure
 SUPPLIES_V = [1.62, 1.71, 1.80, 1.89, 1.98]
 SHIFTS_MV = [-30, 0, 30]
 
-# Every offset sweeps all five supplies. At tt, -30 mV the reading peaks at
-# 1.80 V and dips at 1.89 V, so the ends and the middle would not be sure to
-# give its spread there, and the full sweep stays within CI's time.
-SWEEPS_V = {shift: SUPPLIES_V for shift in SHIFTS_MV}
+ENDS_V = [1.62, 1.80, 1.98]
+
+# Zero offset sweeps all five supplies; there the reading is not monotonic at tt
+# (-0.32, -0.10, 0, +0.33, +0.29 mV from 1.62 to 1.98 V). At -30 and +30 mV the
+# full sweep of commit 47ecdaf, the sensing stage and follower extracted, was
+# monotonic at tt, slow and fast (largest +30 mV, slow: 0, 5.08, 6.44, 7.27,
+# 7.58 mV), so the ends and the middle give the spread there and keep the bench
+# within CI's CPU time.
+SWEEPS_V = {-30: ENDS_V, 0: SUPPLIES_V, 30: ENDS_V}
 STOP = bench.SETTLE + bench.WINDOW
 
 

@@ -10,10 +10,15 @@ import supply
 TEMPS_C = [0, 17.5, 35, 52.5, 70]
 SHIFTS_MV = [-30, 0, 30]
 
-# Every offset sweeps all five temperatures. The reading is not monotonic over
-# 0 to 70 C at slow at each offset and at tt, +30 mV, so the ends and the middle
-# would not be sure to give its spread there.
-SWEEPS_C = {shift: TEMPS_C for shift in SHIFTS_MV}
+ENDS_C = [0, 35, 70]
+
+# Zero offset sweeps all five temperatures. At -30 and +30 mV the full sweep of
+# commit 47ecdaf, the sensing stage and follower extracted, rose monotonically
+# with temperature at tt, slow and fast (+30 mV, fast: -44.5, -33.9, -22.6,
+# -11.5, 0 mV), so the ends and the middle give the spread there and keep the
+# bench within CI's CPU time. A design whose reading bends over temperature
+# would show it at zero offset first.
+SWEEPS_C = {-30: ENDS_C, 0: TEMPS_C, 30: ENDS_C}
 
 
 def referred(results, reference, gains):

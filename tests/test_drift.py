@@ -35,7 +35,7 @@ def test_plan_simulates_no_point_twice():
         assert all(len(places[shift]) == len(temp.SWEEPS_C[shift]) for shift in temp.SHIFTS_MV)
 
 
-@pytest.mark.parametrize("nominal, count", [(27.0, 18), (0.0, 15), (70.0, 15)])
+@pytest.mark.parametrize("nominal, count", [(27.0, 14), (0.0, 11), (70.0, 11)])
 def test_plan_counts_at_the_corners(nominal, count):
     points, _ = supply.plan(temp.SWEEPS_C, "temp", nominal)
     assert len(points) == count
@@ -92,6 +92,18 @@ def test_temperature_gains():
     results = [{"va": 0.86, "psense": 1.30, "f": 90e6}, {"va": 0.80, "psense": 1.20, "f": 100e6},
                {"va": 0.74, "psense": 1.06, "f": 112e6}]
     assert temp.gains(results) == pytest.approx((-2.0, -4.0, 22e6 / 0.06))
+
+
+def test_offsets_sweep_the_ends_and_the_middle():
+    assert supply.SWEEPS_V[0] == supply.SUPPLIES_V and temp.SWEEPS_C[0] == temp.TEMPS_C
+    for shift in (-30, 30):
+        assert supply.SWEEPS_V[shift] == [min(supply.SUPPLIES_V), 1.80, max(supply.SUPPLIES_V)]
+        assert temp.SWEEPS_C[shift] == [min(temp.TEMPS_C), 35, max(temp.TEMPS_C)]
+
+
+def test_supply_plan_counts():
+    points, _ = supply.plan(supply.SWEEPS_V, "vdd", 1.8)
+    assert len(points) == 3 + 4 + 2 + 2
 
 
 def test_tags():
