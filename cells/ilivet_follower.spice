@@ -28,16 +28,17 @@ xrs2  RS2    VSS  VSS sky130_fd_pr__res_high_po_0p35 l=25.91
 * ------------------------------------------------------------------------------
 * The output current is folded onto an nfet sink, so that PSENSE can fall to
 * 0.1 V at the slow corner without starving NF.
-* PM1, PM2: unit pfet mirror of 4/4 units, twice the 8/1 units' area at an eighth
-* of their W/L, which halves their gm/I and their share of the mismatch, and
-* keeps NF's drain 0.16 V in saturation at slow
-xpm1  FD     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=4 ad=1.16  as=1.16  pd=8.58   ps=8.58
-xpm2  FN     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=4 ad=1.16  as=1.16  pd=8.58   ps=8.58
-* NM1, NM2: ratio 2 from 4/4 units, in moderate inversion for matching, with the
-* sink's saturation voltage still under PSENSE's lowest level at slow
-xnm1  FN     FN   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=4 ad=1.16  as=1.16  pd=8.58   ps=8.58
-xnm2a PSENSE FN   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=4 ad=1.16  as=1.16  pd=8.58   ps=8.58
-xnm2b PSENSE FN   VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=4 ad=1.16  as=1.16  pd=8.58   ps=8.58
+* PM1, PM2: unit pfet mirror of 8/1 units. 4/4 units here and in NM would cut
+* their share of the mismatch by 1/sqrt(2), but their gate area on FD and FN
+* took wake to 0.979 us at tt, -30 mV in the drawn cell, against 0.747 us with
+* these (design failures, section 3.14)
+xpm1  FD     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+xpm2  FN     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+* NM1, NM2: ratio 2 from 8/1 units, whose small gate area on FN lets the EN
+* kick through CK lift FN at wake; the sink keeps 123 mV of saturation at slow, +30 mV
+xnm1  FN     FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+xnm2a PSENSE FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+xnm2b PSENSE FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
 * CK: gate on EN, lifts FN above its level at wake, so the sink pulls PSENSE
 * down early. ENB and FD fall at wake and their wiring pulled FN 0.25 V below
 * VSS in the drawn cell, which delayed the sink by 0.2 us.
@@ -46,18 +47,21 @@ xck   FN     EN   FN  VSS sky130_fd_pr__nfet_01v8 w=8    l=4 ad=2.32  as=2.32  p
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------
-* PL gives PSENSE the drop of a long pfet diode, which the converter's pfet
-* tracks. Ten 20/1 units keep it in weak inversion, 0.88 V at tt, to leave room at slow.
-xpl0  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
-xpl1  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
-xpl2  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
-xpl3  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
-xpl4  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
-xpl5  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
-xpl6  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
-xpl7  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
-xpl8  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
-xpl9  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=1 ad=5.8   as=5.8   pd=40.58  ps=40.58
+* PL gives PSENSE the drop of a pfet diode, which the converter's pfet tracks.
+* Ten 10/0.5 units keep the 20/1 units' W/L and density, weak inversion, with
+* a quarter of their gate area on PD, so the sink slews PD down at wake in time;
+* the shorter L lifts PSENSE about 35 mV, 0.683 V at tt, which leaves the sink
+* its room at slow. L = 0.5 um is the kit's long-channel length.
+xpl0  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xpl1  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xpl2  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xpl3  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xpl4  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xpl5  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xpl6  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xpl7  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xpl8  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xpl9  PD     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
 * RL: 157.35 um in five pieces, sets the follower gain near 2 against RS
 xrl0  PD     RL1    VSS sky130_fd_pr__res_high_po_0p35 l=31.47
 xrl1  RL1    RL2    VSS sky130_fd_pr__res_high_po_0p35 l=31.47

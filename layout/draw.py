@@ -314,19 +314,19 @@ def rows_of(items, size):
 
 RESISTORS = pieces(25.92, 2, "FS", "RS2", "RS") + [("res", 25.91, "RS2", "VSS")] + pieces(31.47, 5, "PD", "PSENSE", "RL")
 
-NM_IN = n(4, 4, "FN", "FN", "VSS")
-NM_OUT = n(4, 4, "PSENSE", "FN", "VSS")
-PL = p(20, 1, "PD", "PD", "VDD")
-TALL_NTAP = ("tap", "n", "VDD", 20)
+NM_IN = n(8, 1, "FN", "FN", "VSS")
+NM_OUT = n(8, 1, "PSENSE", "FN", "VSS")
+PL = p(10, 0.5, "PD", "PD", "VDD")
+TALL_NTAP = ("tap", "n", "VDD", 10)
 
 FOLLOWER = rows_of(RESISTORS, 2) + [
     # Tracks follow the order of the devices, which keeps FN's tracks off ENB's.
     # ENB falls at wake and pulled FN 0.25 V below VSS through 24 fF.
     [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), PTAP, NM_OUT, NM_IN, NM_OUT, PTAP, n(8, 4, "FN", "EN", "FN"),
      PTAP, n5(8, 4, "FD", "VA", "FS"), PTAP, n(1, 1, "FN", "ENB", "VSS"), PTAP],
-    [NTAP, p(4, 4, "FD", "FD", "VDD"), p(4, 4, "FN", "FD", "VDD"), NTAP,
+    [NTAP, p(8, 1, "FD", "FD", "VDD"), p(8, 1, "FN", "FD", "VDD"), NTAP,
      p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "PSENSE", "EN", "VDD"), p(1, 1, "FD", "EN", "VDD"), NTAP],
-    # full-height taps keep every point of the 20 um units within 15 um of one
+    # full-height taps keep every point of the 10 um units within 15 um of one
     [TALL_NTAP] + [PL] * 5 + [TALL_NTAP] + [PL] * 5 + [TALL_NTAP],
 ]
 
