@@ -108,20 +108,36 @@ and NL is eight 10/1 lvt nfets. Pair B's current is NS's less NL's, so NS must c
 2.5 % for the split to hold within 10 %. NL's lvt devices drop about 0.16 V less than a standard
 nfet, which lifts S1 to 174 to 364 mV over the five corners and ±30 mV and keeps NS in saturation.
 NB's drain is held near S1 by the lvt diode NX in series with it, so NS and NB copy at alike drain
-voltages. On the schematic stage with the generator, pair A's current over pair B's is 0.909 to
-1.032 over the five corners and ±30 mV, and NS keeps 106.6 mV of saturation margin at fast, -30 mV.
-The split measured on the whole core is in section 5. Pair B's source is on S1, so its body effect
-is part of the sensitivity.
+voltages. Measured on the whole core by the ``shift`` bench (commit a2636d7, generator, sensing
+stage and follower extracted), pair A's current over pair B's is 0.943 to 0.972 at tt, 0.911 to
+0.939 at slow, 0.968 to 1.002 at fast, 0.984 to 1.032 at sf and 0.909 to 0.933 at fs over -30 to
++30 mV, so the two halves carry one unit each within 9 %, and the ``pair_split`` rows hold it within
+10 %. NS's smallest saturation margin is 106 mV at fast, -30 mV and 81 mV at sf, -30 mV. Pair B's
+source is on S1, so its body effect is part of the sensitivity.
 
 4.3 Follower (ilivet_follower)
 ------------------------------
 
-NF (2/4) on VA with 55 µm of res_high_po in its source gives a current close to linear in VA. A pfet
-mirror of 8/1 units folds it onto an nfet sink of two 8/1 units against one, which pulls PSENSE down
-through the load, ten 20/1 pfet units as one diode PL in series with 115 µm of res_high_po. A resistor
-ratio sets the gain, about 2. An 8/4 nfet capacitor from EN onto FN lifts the sink's gate above its
-level at wake, so PSENSE starts to fall before VA has settled. While EN is low, PSENSE and
+NF is a thick-oxide nfet_g5v0d10v5 of 8/4 on VA, with 77.75 µm of res_high_po_0p35 (three pieces)
+in its source, so its current is close to linear in VA. Its gate drop, 0.88 V at 0.87 µA at tt and
+0 mV, takes up VA's level, which the sensing stage's lvt devices lift to about 0.95 V; a thin-oxide
+input would need a strong-inversion overdrive whose 1/gm leaves too little gain (design failures,
+sections 3.10 and 3.11). A pfet mirror of 8/1 units, one to one, folds the current onto an nfet sink
+of 8/1 units, two against one, which pulls PSENSE down through the load: ten 10/0.5 pfet units as
+one diode PL in series with 157.35 µm of res_high_po_0p35 in five pieces. The ratio of the two
+resistors sets the gain, 1.81, 1.91 and 1.94 V/V at fast, slow and tt on the ``follower_gain`` bench of
+``signoff/ilivet_follower.toml`` (the drawn follower, commit a2636d7). PL's units keep the W/L of
+20/1 units with a quarter of their gate area, so the sink slews PD and PSENSE down within the wake
+time (design failures, section 3.14). An 8/4 nfet capacitor from EN onto FN lifts the sink's gate
+above its level at wake, so PSENSE starts to fall before VA has settled. While EN is low, PSENSE and
 FD are pulled to VDD and FN to VSS.
+
+The follower's output range is budgeted against the converter: PSENSE spans 0.799 to 0.564 V at
+tt, 0.409 to 0.177 V at slow and 1.140 to 0.920 V at fast over -30 to +30 mV, and at slow, +30 mV
+the output sink keeps 123 mV and the converter's units 126 mV of saturation margin (``shift``
+bench, commit a2636d7, sensing stage and follower extracted). The thick device's gate drop falls
+with temperature faster than a thin one's, which leaves the temperature drift over its row
+(section 5 and design failures, section 3.12).
 
 4.4 VCO (ilivet_vco)
 --------------------

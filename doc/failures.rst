@@ -211,6 +211,81 @@ and its wiring from 495 to 356 fF. With the 8/4 capacitor wake then took 0.914, 
 with 6/4 0.907, 1.088 and 0.749 µs, and with 4/4 0.908, 1.090 and 0.827 µs. The 8/4 capacitor is
 kept, and wake stays listed at slow, where the generator's own start sets the time.
 
+3.10 Follower input range after the sensing stage's level shift
+-----------------------------------------------------------------
+
+The sensing stage's lvt level shift (1.4) raised VA by about 0.19 V, to 0.894, 0.953 and 1.013 V at
+tt, -30, 0 and +30 mV, 1.022 to 1.142 V at slow and 0.704 to 0.822 V at sf, and the follower was not
+re-centred with it. The clean-clone CI run of commit 3c83aac on a two-core machine then gave a
+sensitivity of 0.229 V/V and a slope of 0.032 %/mV at slow, a supply drift of 1181 mV and a
+temperature drift of 353 mV there: NF's 2/4 thin-oxide device took the whole rise as current, and
+PSENSE clipped at VSS. The follower's input device is now a thick-oxide nfet_g5v0d10v5 of 8/4,
+whose gate drop of 0.88 V at 0.87 µA (tt, 0 mV, an operating point of the schematic chain) takes up
+the rise, with RS at 77.75 µm and RL at 157.35 µm to re-centre PSENSE against the converter. On the
+``shift`` bench of commit 47ecdaf with the sensing stage and follower extracted, PSENSE spans 0.766
+to 0.529 V at tt, 0.373 to 0.139 V at slow and 1.102 to 0.887 V at fast over -30 to +30 mV, with a
+sensitivity of 3.86, 3.70 and 3.43 V/V.
+
+3.11 Thin-oxide input devices for the raised VA
+-----------------------------------------------
+
+Four thin-oxide alternatives to 3.10 were run as operating points of the schematic chain at five
+corners and ±30 mV, with the ring's frequency from the ``shift`` bench where they came close. A
+thin nfet_01v8 NF in strong inversion (0.42/4 to 0.42/16) kept the old temperature balance (PSENSE
+rose 158 mV over 0 to 70 °C at tt), but its 1/gm took the gain: sensitivity 1.9 to 2.8 V/V. An lvt
+diode in NF's source shifted the level by 0.34 V too much. A thin NF fed a PTAT current from VBP
+into its source needed VBP as a new follower port, over-compensated temperature (PSENSE +207 mV over
+0 to 70 °C), left PSENSE near 0.07 V at slow, +30 mV, and gave at most 3.0 V/V at sf. A thick and an
+injected thin device in parallel, 75 sizings drawn at random, reached at best 2.2 V/V as the least
+sensitivity over the corners. None was adopted.
+
+3.12 Temperature drift of the thick-oxide input
+-----------------------------------------------
+
+With the follower of 3.10 the ``temp`` bench reads 33.0, 29.4 and 44.5 mV at tt, slow and fast
+(worst of -30, 0 and +30 mV; the full five-point sweeps of commit 47ecdaf with the sensing stage and
+follower extracted), against 20 mV. The reading rises with temperature at every offset and corner.
+The thick device's gate drop falls about 1.1 mV/K, against about 0.4 mV/K for the thin one, so
+PSENSE rises only 35 mV over 0 to 70 °C at tt where the old follower's rose 151 mV, and the VCO's
+converter was balanced against the old rise. Three trials on the VCO's converter were run on the
+schematic chain at tt, slow and fast. Five 0.5/2 pfet_01v8_lvt units in place of the 10/1 pfets
+(gate drop falling 0.52 against 1.60 mV/K) gave 27.7, 28.0 and 36.3 mV with the bench's five
+temperatures. With only 0 and 70 °C at each offset, n-diffusion degeneration (res_generic_nd__hv,
++1.4e-3/K) in place of the 80 µm poly resistors gave 30.3, 24.9 and 44.1 mV, and both changes
+together 25.8, 23.0 and 36.7 mV.
+Thick devices at higher current density (2/4, 1/4, 0.5/4) moved PSENSE 55 to 109 mV over the range
+but put its level too high at slow. None was adopted; ``temp_drift`` is listed as pending with these
+attempts.
+
+3.13 Sensitivity at sf against headroom at slow
+-----------------------------------------------
+
+At sf the pair's threshold is lowest and VA sits at 0.704 to 0.822 V, where NF carries least and its
+exponential compresses the gain: the ``shift`` bench of ``signoff/ilivet_skew.toml`` gives 2.77 V/V,
+against 3 V/V. Scaling RS and RL together raises NF's share of the degeneration: at 1.5 times
+(RS 117 µm, RL 236 µm) sf gave 2.98 V/V and PSENSE at slow, +30 mV fell to 0.113 V, at 2 times sf
+gave 3.14 V/V and PSENSE fell to 0.096 V, below the 0.104 V at which the old follower's output
+sink left saturation and gave 14.3 mV of supply drift (design review, section 9, E1). A wider PL
+raises PSENSE about 35 mV for each doubling, and with it the level at fast, -30 mV, where the
+converter is nearly off. The follower keeps 1 times; ``skew_sensitivity`` and the sink's headroom at
+slow, +30 mV (36 mV against 100 mV) are listed as pending.
+
+3.14 Wake of the thick-oxide follower
+-------------------------------------
+
+With the follower of 3.10 (PM and NM of 4/4 units, PL ten 20/1 units, drawn and extracted) the
+``wake`` bench gave 1.075 µs at slow and 1.20 µs at fast, both at -30 mV, and at tt the frequency had
+not settled within 1 % by the end of the run. A transient of the core at tt, -30 mV with the
+follower's nodes saved (with the 8/1 mirrors below) showed VA settled by 0.2 µs, FD and FN at their
+levels by 0.4 µs, and PSENSE and PD then slewing down about 0.16 V each 0.1 µs from 0.3 to 0.9 µs:
+the sink's 1.15 µA into the load's gate area. Each variant was drawn and run on ``wake`` at tt,
+slow and fast (worst of -30, 0 and +30 mV): PM and NM back to 8/1 units gave 1.043, 0.915 and
+0.913 µs; the 4/4 units with a 16/4 kick capacitor CK in place of the 8/4 gave 1.109, 1.049 and
+0.938 µs; PL as ten 10/0.5 units, the same W/L with a quarter of the gate area, gave 0.979, 0.864
+and 0.861 µs with the 4/4 mirrors and 0.747, 0.706 and 0.613 µs with the 8/1 mirrors. The last was
+adopted, keeping the most margin on the binding row at the cost of the mirrors' matching
+(section 5.3 of the datasheet). PL's shorter channel lifts PSENSE about 35 mV at every corner.
+
 4. VCO and prescaler
 ====================
 
@@ -615,6 +690,21 @@ edges of the ring on its 0.85 V rail, and nothing rejected a period set with a d
 measurement now fails its run when a period lies more than 25 % from the median, and a test reads the
 recorded waveform of that run. ``make step-check`` compares the benches' settings with a 20 ps step at
 reltol = 1e-4 at each corner; its figures are in the datasheet, section 7.
+
+6.8 Conversions stopped at 30 minutes on two cores
+--------------------------------------------------
+
+The clean-clone CI run of commit 3c83aac on a two-core machine spent 4062 s in the configuration
+``signoff/ilivet.toml`` and stopped ``convert`` and ``read`` at tt after 30 minutes each, so the
+conversion, reading, power and prescaler rows gave no value. That commit's ``supply`` and ``temp``
+benches simulated all five points at each of three offsets, 15 to 20 transients a corner, and its
+follower clipped PSENSE (3.10). A conversion of commit 47ecdaf at tt then took 29.9 min here with
+eight to ten other simulations sharing the 8 cores, and 6 µs of the conversion deck took 432 s with
+that design and 416 s with the sensing stage and follower of commit 4554ad0, so the conversion's
+cost comes from the machine's load, not from the new blocks. ``supply`` and ``temp`` now simulate
+the ends and the middle at ±30 mV (11 to 14 points a corner), and ``convert`` and ``read`` may run
+60 minutes before signoff stops them. Each conversion is still over the 15 minutes that a run should
+take on a shared machine; the CI's run times are in the datasheet, section 7.
 
 7. Model, logic bench and flow
 ==============================

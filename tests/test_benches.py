@@ -56,8 +56,8 @@ def test_log_errors():
 
 def test_follower_deck_steps_va_around_the_corner_level():
     deck = follower_gain.deck(CELLS, follower_gain.va_level("slow"))
-    assert "vva  va_src 0 dc 0.895" in deck and "rva  va_src va 100k" in deck
-    steps = [deck.index(f"alter vva dc = {value}") for value in ("0.836", "0.895", "0.954")]
+    assert "vva  va_src 0 dc 1.082" in deck and "rva  va_src va 100k" in deck
+    steps = [deck.index(f"alter vva dc = {value}") for value in ("1.023", "1.082", "1.141")]
     assert steps == sorted(steps) and deck.index("let ps2") > steps[2]
 
 
