@@ -704,7 +704,8 @@ that design and 416 s with the sensing stage and follower of commit 4554ad0, so 
 cost comes from the machine's load, not from the new blocks. ``supply`` and ``temp`` now simulate
 the ends and the middle at ±30 mV (11 to 14 points a corner), and ``convert`` and ``read`` may run
 60 minutes before signoff stops them. Each conversion is still over the 15 minutes that a run should
-take on a shared machine; the CI's run times are in the datasheet, section 7.
+take: the clean-clone CI run of commit d04916c passed in 4351 s on 8 cores, with conversions of 33.9
+to 39.2 min and 458 min of runs in all, against 150 (datasheet, section 7).
 
 7. Model, logic bench and flow
 ==============================
