@@ -12,8 +12,8 @@ SHIFTS_MV = [-30, 0, 30]
 
 ENDS_V = [1.62, 1.80, 1.98]
 
-# Zero offset sweeps all five supplies; there the reading is not monotonic at tt
-# (-0.32, -0.10, 0, +0.33, +0.29 mV from 1.62 to 1.98 V). At -30 and +30 mV the
+# Zero offset sweeps all five supplies; there the reading of commit 47ecdaf was
+# not monotonic at tt (-0.32, -0.10, 0, +0.33, +0.29 mV from 1.62 to 1.98 V). At -30 and +30 mV the
 # full sweep of commit 47ecdaf, the sensing stage and follower extracted, was
 # monotonic at tt, slow and fast (largest +30 mV, slow: 0, 5.08, 6.44, 7.27,
 # 7.58 mV), so the ends and the middle give the spread there and keep the bench

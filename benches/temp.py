@@ -16,8 +16,7 @@ ENDS_C = [0, 35, 70]
 # commit 47ecdaf, the sensing stage and follower extracted, rose monotonically
 # with temperature at tt, slow and fast (+30 mV, fast: -44.5, -33.9, -22.6,
 # -11.5, 0 mV), so the ends and the middle give the spread there and keep the
-# bench within CI's CPU time. A design whose reading bends over temperature
-# would show it at zero offset first.
+# bench within CI's CPU time.
 SWEEPS_C = {-30: ENDS_C, 0: TEMPS_C, 30: ENDS_C}
 
 

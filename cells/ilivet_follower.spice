@@ -14,8 +14,8 @@ xnen  ENB    EN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=1 ad=0.145 as=0.145 p
 * ------------------------------------------------------------------------------
 * Input
 * ------------------------------------------------------------------------------
-* NF: thick-oxide 8/4, whose gate drop of about 0.86 V at 0.9 uA takes up VA's
-* level above the lvt level shift. A thin-oxide nfet_01v8 would need a strong-
+* NF: thick-oxide 8/4, whose gate drop of 0.88 V at 0.87 uA (tt, 0 mV) takes up
+* VA's level above the lvt level shift. A thin-oxide nfet_01v8 would need a strong-
 * inversion overdrive whose 1/gm leaves no room for the gain.
 xnf   FD     VA   FS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32  as=2.32  pd=16.58  ps=16.58
 * RS: 77.75 um in three pieces, degenerates NF so that its current stays near linear in VA
@@ -27,7 +27,7 @@ xrs2  RS2    VSS  VSS sky130_fd_pr__res_high_po_0p35 l=25.91
 * Fold
 * ------------------------------------------------------------------------------
 * The output current is folded onto an nfet sink, so that PSENSE can fall to
-* 0.1 V at the slow corner without starving NF.
+* 0.18 V at slow, +30 mV without starving NF.
 * PM1, PM2: unit pfet mirror of 8/1 units. 4/4 units here and in NM would cut
 * their share of the mismatch by 1/sqrt(2), but their gate area on FD and FN
 * took wake to 0.979 us at tt, -30 mV in the drawn cell, against 0.747 us with
