@@ -23,14 +23,15 @@ STEP = 5e-12
 # ------------------------------------------------------------------------------
 # Waveforms with a known answer
 # ------------------------------------------------------------------------------
-def wake_file(path, tau, idle_a=20e-9, stop=None, drift=0.0):
+def wake_file(path, tau, idle_a=20e-9, stop=None, drift=0.0, delay=0.0):
     """CKV whose frequency approaches 250 MHz as 1 - 0.1 exp(-t / tau) from EN, then stops at the end
     of the run, and a supply current of idle_a after that. It is within 1 % from tau x ln 10. A drift
-    adds a ramp of that share of the frequency over the run."""
+    adds a ramp of that share of the frequency over the run, and a delay holds it 10 % low that long."""
     stop = wake.RUN + 0.05e-6 if stop is None else stop
     time = np.arange(0, stop, STEP)
     running = (time >= wake.ENABLE_AT) & (time <= wake.RUN)
-    shape = (1 - 0.1 * np.exp(-(time - wake.ENABLE_AT) / tau)) * (1 + drift * time / wake.RUN)
+    since = np.maximum(time - wake.ENABLE_AT - delay, 0.0)
+    shape = (1 - 0.1 * np.exp(-since / tau)) * (1 + drift * time / wake.RUN)
     frequency = np.where(running, 250e6 * shape, 0.0)
     phase = np.cumsum(frequency) * STEP
     ckv = np.where(running & (phase % 1.0 < 0.5), 1.62, 0.0)
@@ -57,6 +58,19 @@ def test_settle_time_orders_two_runs(tmp_path):
     quick = wake.settle_time(wake_file(tmp_path / "wake0.dat", 60e-9), 1.62)
     slow = wake.settle_time(wake_file(tmp_path / "wake1.dat", 120e-9), 1.62)
     assert slow == pytest.approx(2 * quick, rel=0.1)
+
+
+def test_settle_time_reads_a_late_wake(tmp_path):
+    # within 1 % near 1.47 us, as the ring at ff, 1.62 V, 0 C and -30 mV once was
+    tau = 100e-9
+    delay = 1.47e-6 - tau * math.log(10)
+    settle = wake.settle_time(wake_file(tmp_path / "wake0.dat", tau, delay=delay), 1.62)
+    assert settle == pytest.approx(1.47e-6, abs=10e-9)
+
+
+def test_settle_time_fails_where_the_final_value_is_taken(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        wake.settle_time(wake_file(tmp_path / "wake0.dat", 100e-9, delay=wake.FINAL_FROM), 1.62)
 
 
 def test_settle_time_unsettled_run_fails(tmp_path):
