@@ -39,14 +39,14 @@ def devices(text):
     found = []
     for cell in subcircuits(text):
         for line in measure.subcircuit_lines(text, cell):
-            words = line.split()
+            words = re.split(r"\s\$", line)[0].split()
             if words[0][0].lower() != "x":
                 continue
             positional = [word for word in words[1:] if "=" not in word]
             model = positional[-1]
             if not model.lower().startswith(("sky130_fd_pr__", "sky130_fd_sc_")):
                 continue
-            parameters = measure.device_parameters(line)
+            parameters = measure.device_parameters(" ".join(words))
             width = length_um(parameters["w"]) if "w" in parameters else None
             length = length_um(parameters["l"]) if "l" in parameters else None
             found.append((cell, words[0], model, width, length))
@@ -123,13 +123,14 @@ def test_reading_finds_a_thick_device_and_a_short_one():
 x1 A B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4
 x2 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 x3 A B VSS VSS sky130_fd_pr__pfet_01v8 w=1e-6 l=0.5e-6
+x5 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ short, l=1 in words
 x4 A VSS B VSS sky130_fd_pr__res_high_po_0p35 l=10
 .ends demo
 """
     found = devices(text)
-    assert [device[1] for device in found] == ["x1", "x2", "x3", "x4"]
+    assert [device[1] for device in found] == ["x1", "x2", "x3", "x5", "x4"]
     verdicts = [judge(device, set()) for device in found]
-    assert verdicts == ["model sky130_fd_pr__nfet_g5v0d10v5", "L = 0.15 um", None, None]
+    assert verdicts == ["model sky130_fd_pr__nfet_g5v0d10v5", "L = 0.15 um", None, "L = 0.15 um", None]
 
 
 def test_pending_names_cell_and_instance():
