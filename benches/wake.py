@@ -10,12 +10,12 @@ import measure
 SHIFTS_MV = [-30, 0, 30]
 
 # Each offset gets its own transient from EN low, in one ngspice run. The
-# frequency's final value is the mean over the last 1 us with EN high, so a
+# frequency's final value is the mean over the last 0.8 us with EN high, so a
 # wake that ends well after the 1 us limit is still read, and a run that is
 # still outside 1 % there fails rather than reading short.
 ENABLE_AT = 20e-9
-RUN = 3e-6
-FINAL_FROM = 2e-6
+RUN = 2.5e-6
+FINAL_FROM = 1.7e-6
 TOLERANCE = 0.01
 
 # EN falls at the end of every run, and only the last one goes on to read the
