@@ -34,15 +34,10 @@ xrs2  RS2    VSS  VSS sky130_fd_pr__res_high_po_0p35 l=25.91
 * these (design failures, section 3.14)
 xpm1  FD     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
 xpm2  FN     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
-* NM1, NM2: ratio 2 from 8/1 units, whose small gate area on FN lets the EN
-* kick through CK lift FN at wake; the sink keeps 123 mV of saturation at slow, +30 mV
+* NM1, NM2: ratio 2 from 8/1 units; the sink keeps 123 mV of saturation at slow, +30 mV
 xnm1  FN     FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
 xnm2a PSENSE FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
 xnm2b PSENSE FN   VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
-* CK: gate on EN, lifts FN above its level at wake, so the sink pulls PSENSE
-* down early. ENB and FD fall at wake and their wiring pulled FN 0.25 V below
-* VSS in the drawn cell, which delayed the sink by 0.2 us.
-xck   FN     EN   FN  VSS sky130_fd_pr__nfet_01v8 w=8    l=4 ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ------------------------------------------------------------------------------
 * Load
@@ -68,6 +63,24 @@ xrl1  RL1    RL2    VSS sky130_fd_pr__res_high_po_0p35 l=31.47
 xrl2  RL2    RL3    VSS sky130_fd_pr__res_high_po_0p35 l=31.47
 xrl3  RL3    RL4    VSS sky130_fd_pr__res_high_po_0p35 l=31.47
 xrl4  RL4    PSENSE VSS sky130_fd_pr__res_high_po_0p35 l=31.47
+
+* ------------------------------------------------------------------------------
+* Wake kick
+* ------------------------------------------------------------------------------
+* The fold's nodes start from the rails at EN, and NF alone would slew them on
+* about a quarter of a microamp at ff, 0 C, -30 mV. The kick pulls FD down
+* from EN until PL conducts, so each node settles from its overdriven side.
+* KB latches once set, so the kick acts once a wake and is off after it.
+* detector: one PL unit, carries a tenth of PL's current
+xkd   KB     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
+* hold: weak, so that the reset overpowers it as EN falls
+xkh   KB     KF   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xkr   KB     ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+xkip  KF     KB   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+xkin  KF     KB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=1 ad=0.145 as=0.145 pd=1.58   ps=1.58
+* kick: 0.42/8, a few uA into FD; EN's switch keeps it open while idle
+xkk   FD     KF   KS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xks   KS     EN   VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------
 * Off state

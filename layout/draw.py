@@ -322,12 +322,15 @@ TALL_NTAP = ("tap", "n", "VDD", 10)
 FOLLOWER = rows_of(RESISTORS, 2) + [
     # Tracks follow the order of the devices, which keeps FN's tracks off ENB's.
     # ENB falls at wake and pulled FN 0.25 V below VSS through 24 fF.
-    [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), PTAP, NM_OUT, NM_IN, NM_OUT, PTAP, n(8, 4, "FN", "EN", "FN"),
-     PTAP, n5(8, 4, "FD", "VA", "FS"), PTAP, n(1, 1, "FN", "ENB", "VSS"), PTAP],
+    [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), PTAP, NM_OUT, NM_IN, NM_OUT, PTAP,
+     n5(8, 4, "FD", "VA", "FS"), PTAP, n(1, 1, "FN", "ENB", "VSS"), PTAP],
+    [PTAP, n(1, 1, "KB", "ENB", "VSS"), n(0.5, 1, "KF", "KB", "VSS"), n(0.42, 8, "FD", "KF", "KS"),
+     n(1, 1, "KS", "EN", "VSS"), PTAP],
     [NTAP, p(8, 1, "FD", "FD", "VDD"), p(8, 1, "FN", "FD", "VDD"), NTAP,
-     p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "PSENSE", "EN", "VDD"), p(1, 1, "FD", "EN", "VDD"), NTAP],
+     p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "PSENSE", "EN", "VDD"), p(1, 1, "FD", "EN", "VDD"), NTAP,
+     p(0.42, 2, "KB", "KF", "VDD"), p(1, 1, "KF", "KB", "VDD"), NTAP],
     # full-height taps keep every point of the 10 um units within 15 um of one
-    [TALL_NTAP] + [PL] * 5 + [TALL_NTAP] + [PL] * 5 + [TALL_NTAP],
+    [TALL_NTAP] + [PL] * 5 + [TALL_NTAP] + [PL] * 5 + [TALL_NTAP, p(10, 0.5, "KB", "PD", "VDD"), TALL_NTAP],
 ]
 
 CELLS = {"ilivet_bias": BIAS, "ilivet_sense": SENSE, "ilivet_follower": FOLLOWER}
