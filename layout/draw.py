@@ -11,11 +11,11 @@ LAYERS = {
     "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
     "via":   (68, 44), "met2":  (69, 20), "nsdm":  (93, 44), "psdm":  (94, 20),
     "npc":   (95, 20), "rpm":   (86, 20), "polyres": (66, 13), "m2label": (69, 5),
-    "lvtn":  (125, 44), "hvi":   (75, 20),
+    "hvi":   (75, 20),
 }
 
-# device kinds: nfet_01v8, pfet_01v8, nfet_01v8_lvt and the thick-oxide nfet_g5v0d10v5
-MOS = ("n", "p", "nlvt", "n5")
+# device kinds: nfet_01v8, pfet_01v8 and the thick-oxide nfet_g5v0d10v5
+MOS = ("n", "p", "n5")
 
 TRACK   = 0.26
 PITCH   = 0.50
@@ -68,8 +68,6 @@ def mosfet(canvas, x0, y0, w, l, kind, drain, gate, source):
     canvas.box("diff", x0, y0, x0 + width, y0 + w)
     implant = "psdm" if kind == "p" else "nsdm"
     canvas.box(implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + w + 0.125)
-    if kind == "nlvt":
-        canvas.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + width + 0.18, y0 + w + 0.18)
     if kind == "n5":
         # the thick-oxide marker over the whole device, its gate contact included
         canvas.box("hvi", x0 - 0.3, y0 - 0.3, x0 + width + 0.3, y0 + w + 0.335 + 0.5)
@@ -250,10 +248,6 @@ def p(w, l, d, g, s):
     return ("p", w, l, d, g, s)
 
 
-def nlvt(w, l, d, g, s):
-    return ("nlvt", w, l, d, g, s)
-
-
 def n5(w, l, d, g, s):
     return ("n5", w, l, d, g, s)
 
@@ -287,15 +281,16 @@ DUMMY = n(0.42, 0.15, "VSS", "VSS", "VSS")
 PAIR_A = n(0.42, 0.15, "X", "GA", "VSS")
 PAIR_B = n(0.42, 0.15, "VA", "VA", "S1")
 
-NS = n(2, 4, "S1", "NB", "VSS")
-NL = nlvt(10, 1, "GA", "GA", "S1")
-NX = nlvt(10, 1, "NB", "NB", "NBD")
+NS = n(7, 2, "S1", "NB", "VSS")
+NL = n(10, 0.5, "GA", "GA", "S1")
+NX = n(10, 0.5, "NB", "GA", "NBD")
 
 SENSE = [
     [PTAP, DUMMY, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY, PTAP,
-     n(4, 4, "VSS", "VA", "VSS"), PTAP],
-    [PTAP, NS, n(2, 4, "NBD", "NB", "VSS"), NS, PTAP, n(4, 2, "VA", "VCAS", "X"), PTAP],
-    [PTAP] + [NL] * 4 + [NX] * 2 + [NL] * 4 + [PTAP],
+     n(4, 8, "VSS", "VA", "VSS"), PTAP],
+    [PTAP, NS, n(7, 2, "NBD", "NB", "VSS"), NS, PTAP, n(4, 2, "VA", "VCAS", "X"), PTAP],
+    # NX and NL alternate, so that NBD and S1 see one threshold
+    [PTAP] + [NX, NL] * 5 + [NX, PTAP],
     [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), n(1, 1, "VA", "ENB", "VSS"), n(1, 1, "NB", "ENB", "VSS"),
      n(1, 1, "GA", "ENB", "VSS"), PTAP],
     [NTAP, p(4, 2, "VA", "VBP", "VDD"), p(4, 2, "GA", "VBP", "VDD"), p(4, 2, "NB", "VBP", "VDD"),
