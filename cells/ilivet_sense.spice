@@ -27,7 +27,7 @@ xpl   GA   VBP  VDD  VDD sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16   as=1.16
 xpb   NB   VBP  VDD  VDD sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
 xnb   NBD  NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=7    l=2    ad=2.03   as=2.03   pd=14.58  ps=14.58
 * NX: gate on GA, so NBD follows S1 through every corner and offset. It has
-* one unit more than NL, which puts NBD about 6 mV above S1. With NBD below S1
+* one unit more than NL, which puts NBD about 5 mV above S1. With NBD below S1
 * the sink has a second operating point, NB near VDD and S1 at VSS, which the
 * operating-point solver found once NX's threshold sat 12 mV above NL's.
 xnx0  NB   GA   NBD  VSS sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
@@ -38,9 +38,9 @@ xnx4  NB   GA   NBD  VSS sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9    as=2.9 
 xnx5  NB   GA   NBD  VSS sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 * NS: two units, pair B's current plus the level-shift current. NB's and GA's
 * gate areas race at wake. Smaller units let NB run ahead and pull S1 down,
-* larger ones let GA overshoot and drop VA to VSS. The 7/2 unit settles VA
-* within 0.22 us at every corner, where 5/2 took 0.28 us at slow and 10/2
-* took 0.39 us at sf.
+* larger ones let GA overshoot and drop VA to VSS. With the 7/2 unit VA
+* settles within 0.22 us at every corner on the schematic, where 5/2 took
+* 0.28 us at slow and 10/2 took 0.39 us at sf.
 xnsa  S1   NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=7    l=2    ad=2.03   as=2.03   pd=14.58  ps=14.58
 xnsb  S1   NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=7    l=2    ad=2.03   as=2.03   pd=14.58  ps=14.58
 
@@ -51,8 +51,8 @@ xnsb  S1   NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=7    l=2    ad=2.03   as=2.03
 xn3   VA   VCAS X    VSS sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
 * NL: five 10/0.5 units in weak inversion at one unit. GA charges from VSS at
 * wake through PL alone, and its gate area with NX's sets VA's settling, so a
-* larger NL lifts S1 only at the cost of wake time. Six units, with seven NX,
-* took 0.29 us at slow.
+* larger NL lifts S1 only at the cost of wake time. Six units, with seven NX
+* and 6/2 sink units, took 0.29 us at slow.
 xnl0  GA   GA   S1   VSS sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 xnl1  GA   GA   S1   VSS sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 xnl2  GA   GA   S1   VSS sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
@@ -73,8 +73,9 @@ xpb2  VA   VA   S1   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * ------------------------------------------------------------------------------
 * Loop compensation
 * ------------------------------------------------------------------------------
-* CC: nfet gate on VA makes VA the loop's dominant pole. NX's gate adds to GA's
-* pole, and 4/8 gives the margin that 4/4 gave before (64.7 degrees at slow).
+* CC: nfet gate on VA makes VA the loop's dominant pole. NX's gate adds to
+* GA's load, which left about 60 degrees of margin with a 4/4 CC. The 4/8 CC
+* gives 65 degrees at slow on the drawn stage.
 xcc   VSS  VA   VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------
