@@ -5,11 +5,11 @@ import core_bench
 import measure
 
 # VA of the sensing stage at zero shift: tt, slow and fast from the shift bench
-# of commit 47ecdaf on the extracted stage, the other corners from operating
+# of commit f0c343b on the extracted stage, the other corners from operating
 # points of the schematic stage; and the step that a 30 mV pair shift gives
-# through its 1.98 V/V
-VA_LEVEL_V = {"tt": 0.953, "slow": 1.082, "fast": 0.843,
-              "ss_high_supply": 1.086, "ff_low_supply": 0.840, "ss_low_rc": 1.099, "ff_high_rc": 0.826}
+# through its 1.97 V/V
+VA_LEVEL_V = {"tt": 0.830, "slow": 0.960, "fast": 0.721,
+              "ss_high_supply": 0.963, "ff_low_supply": 0.718, "ss_low_rc": 0.975, "ff_high_rc": 0.706}
 STEP_MV = (-59, 0, 59)
 
 

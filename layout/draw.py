@@ -11,11 +11,10 @@ LAYERS = {
     "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
     "via":   (68, 44), "met2":  (69, 20), "nsdm":  (93, 44), "psdm":  (94, 20),
     "npc":   (95, 20), "rpm":   (86, 20), "polyres": (66, 13), "m2label": (69, 5),
-    "hvi":   (75, 20),
 }
 
-# device kinds: nfet_01v8, pfet_01v8 and the thick-oxide nfet_g5v0d10v5
-MOS = ("n", "p", "n5")
+# device kinds: nfet_01v8 and pfet_01v8
+MOS = ("n", "p")
 
 TRACK   = 0.26
 PITCH   = 0.50
@@ -68,9 +67,6 @@ def mosfet(canvas, x0, y0, w, l, kind, drain, gate, source):
     canvas.box("diff", x0, y0, x0 + width, y0 + w)
     implant = "psdm" if kind == "p" else "nsdm"
     canvas.box(implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + w + 0.125)
-    if kind == "n5":
-        # the thick-oxide marker over the whole device, its gate contact included
-        canvas.box("hvi", x0 - 0.3, y0 - 0.3, x0 + width + 0.3, y0 + w + 0.335 + 0.5)
 
     xs, xd, xg = x0 + 0.145, x0 + width - 0.145, x0 + sd + l / 2
     ys = column(canvas, xs, y0 + 0.06, y0 + w - 0.06, "licon")
@@ -248,10 +244,6 @@ def p(w, l, d, g, s):
     return ("p", w, l, d, g, s)
 
 
-def n5(w, l, d, g, s):
-    return ("n5", w, l, d, g, s)
-
-
 PTAP = ("tap", "p", "VSS")
 NTAP = ("tap", "n", "VDD")
 
@@ -307,25 +299,30 @@ def rows_of(items, size):
     return [items[k:k + size] for k in range(0, len(items), size)]
 
 
-RESISTORS = pieces(25.92, 2, "FS", "RS2", "RS") + [("res", 25.91, "RS2", "VSS")] + pieces(31.47, 5, "PD", "PSENSE", "RL")
+RESISTORS = pieces(40, 3, "FS", "VSS", "RS") + pieces(36, 5, "PD", "PSENSE", "RL")
 
-NM_IN = n(8, 1, "FN", "FN", "VSS")
-NM_OUT = n(8, 1, "PSENSE", "FN", "VSS")
+NF = n(0.42, 12, "FD", "VA", "FS")
+NM_IN = n(4, 4, "FN", "FN", "VSS")
+NM_OUT = n(4, 4, "PSENSE", "FN", "VSS")
 PL = p(10, 0.5, "PD", "PD", "VDD")
+KD = p(10, 0.5, "KB", "PD", "VDD")
 TALL_NTAP = ("tap", "n", "VDD", 10)
 
 FOLLOWER = rows_of(RESISTORS, 2) + [
+    [PTAP] + [NF] * 4 + [PTAP],
     # Tracks follow the order of the devices, which keeps FN's tracks off ENB's.
     # ENB falls at wake and pulled FN 0.25 V below VSS through 24 fF.
-    [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), PTAP, NM_OUT, NM_IN, NM_OUT, PTAP,
-     n5(8, 4, "FD", "VA", "FS"), PTAP, n(1, 1, "FN", "ENB", "VSS"), PTAP],
-    [PTAP, n(1, 1, "KB", "ENB", "VSS"), n(0.5, 1, "KF", "KB", "VSS"), n(0.42, 8, "FD", "KF", "KS"),
-     n(1, 1, "KS", "EN", "VSS"), PTAP],
+    [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), PTAP, NM_OUT, NM_IN, NM_OUT, NM_OUT, PTAP,
+     n(1, 1, "FN", "ENB", "VSS"), PTAP],
     [NTAP, p(8, 1, "FD", "FD", "VDD"), p(8, 1, "FN", "FD", "VDD"), NTAP,
-     p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "PSENSE", "EN", "VDD"), p(1, 1, "FD", "EN", "VDD"), NTAP,
-     p(0.42, 2, "KB", "KF", "VDD"), p(1, 1, "KF", "KB", "VDD"), NTAP],
+     p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "PSENSE", "EN", "VDD"), p(1, 1, "FD", "EN", "VDD"), NTAP],
     # full-height taps keep every point of the 10 um units within 15 um of one
-    [TALL_NTAP] + [PL] * 5 + [TALL_NTAP] + [PL] * 5 + [TALL_NTAP, p(10, 0.5, "KB", "PD", "VDD"), TALL_NTAP],
+    [TALL_NTAP] + ([PL] * 5 + [TALL_NTAP]) * 4,
+    # The kick's rows keep KB's tracks off PSENSE's and PD's, which fall at wake
+    # and pulled KB 0.3 V below VSS through 19 fF.
+    [PTAP, n(0.42, 4, "FD", "KF", "KS"), n(1, 1, "KS", "EN", "VSS"), n(1, 1, "KF", "KB", "VSS"),
+     n(1, 1, "KB", "ENB", "VSS"), PTAP],
+    [TALL_NTAP, KD, KD, KD, KD, TALL_NTAP, p(0.42, 2, "KB", "KF", "VDD"), p(0.42, 1, "KF", "KB", "VDD"), NTAP],
 ]
 
 CELLS = {"ilivet_bias": BIAS, "ilivet_sense": SENSE, "ilivet_follower": FOLLOWER}
