@@ -180,11 +180,13 @@ RATIOS = [
     ("bias_pc_p0", "ilivet_bias", ["xcore", "xbias"], ("VCAS", "VBP"), ("VN", "VBP"), 1 / 3),
 ]
 
-# Saturation margin is judged on the static devices of the signal chain: gates
-# on EN or ENB, MOS capacitors, devices carrying under 1 nA and devices whose
-# VDS swings by more than 50 mV in the window (ring and shifter) are left out.
+# Saturation margin is judged on the static devices of the signal chain: the
+# enable and wake-kick logic (gate or drain on EN, ENB, KB or KF), MOS
+# capacitors, devices carrying under 1 nA and devices whose VDS swings by more
+# than 50 mV in the window (ring and shifter) are left out.
 MARGIN_CELLS = [("ilivet_sense", ["xcore", "xsense"]), ("ilivet_follower", ["xcore", "xfollower"]),
                 ("ilivet_vco", ["xcore", "xvco"])]
+MARGIN_LOGIC_NETS = ("en", "enb", "kb", "kf")
 MARGIN_LEAST_A = 1e-9
 MARGIN_STATIC_V = 0.05
 
@@ -199,13 +201,19 @@ def probe_devices(netlist_text):
             groups.append([measure.inner_device(path, device["name"], device["model"])
                            for device in measure.select_devices(devices, drain, gate)])
         ratio_groups.append((label, groups, designed))
+    return ratio_groups, margin_devices(netlist_text)
+
+
+def margin_devices(netlist_text):
+    """The devices whose saturation margin is judged, as (label, ngspice device name)."""
     margin = []
     for cell, path in MARGIN_CELLS:
         for device in measure.mos_devices(netlist_text, cell):
-            if device["gate"] in ("en", "enb") or device["drain"] == device["source"]:
+            logic = device["gate"] in MARGIN_LOGIC_NETS or device["drain"] in MARGIN_LOGIC_NETS
+            if logic or device["drain"] == device["source"]:
                 continue
             margin.append((".".join(path[1:] + [device["name"]]), measure.inner_device(path, device["name"], device["model"])))
-    return ratio_groups, margin
+    return margin
 
 
 def probe_lines(index, ratio_groups, margin, start, stop):

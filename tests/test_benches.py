@@ -56,8 +56,8 @@ def test_log_errors():
 
 def test_follower_deck_steps_va_around_the_corner_level():
     deck = follower_gain.deck(CELLS, follower_gain.va_level("slow"))
-    assert "vva  va_src 0 dc 1.082" in deck and "rva  va_src va 100k" in deck
-    steps = [deck.index(f"alter vva dc = {value}") for value in ("1.023", "1.082", "1.141")]
+    assert "vva  va_src 0 dc 0.96" in deck and "rva  va_src va 100k" in deck
+    steps = [deck.index(f"alter vva dc = {value}") for value in ("0.901", "0.96", "1.019")]
     assert steps == sorted(steps) and deck.index("let ps2") > steps[2]
 
 
@@ -99,3 +99,22 @@ def test_curve_plot_reads_and_interpolates(tmp_path):
     log.write_text("garbled\n")
     with pytest.raises(SystemExit):
         plot_vco_curve.figures(log)
+
+
+def test_margin_leaves_out_the_enable_and_kick_logic():
+    netlist = """.subckt ilivet_sense VDD VSS EN VBP VCAS VA
+x1 VA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2
+.ends ilivet_sense
+.subckt ilivet_follower VDD VSS EN VA PSENSE
+xnf FD VA FS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12
+xkd KB PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5
+xkin KF KB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+xkk FD KF KS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4
+xoff PSENSE EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1
+.ends ilivet_follower
+.subckt ilivet_vco VDD VSS EN VBP PSENSE CKV
+xmp VR PSENSE SRC SRC sky130_fd_pr__pfet_01v8 w=10 l=1
+.ends ilivet_vco
+"""
+    margin = core_bench.margin_devices(netlist)
+    assert [label for label, _ in margin] == ["xsense.x1", "xfollower.xnf", "xvco.xmp"]
