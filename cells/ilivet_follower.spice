@@ -33,9 +33,11 @@ xrs2  RS2    VSS  VSS sky130_fd_pr__res_high_po_0p35 l=40
 * ------------------------------------------------------------------------------
 * The output current is folded onto an nfet sink, so that PSENSE can fall to
 * 0.13 V at slow, +30 mV without starving NF.
-* PM1, PM2: unit pfet mirror of 8/1 units
-xpm1  FD     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
-xpm2  FN     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+* PM1, PM2: unit pfet mirror of 8/2 units. They set most of the follower's
+* mismatch, and 8/1 units spread the reading 5.4 mV sigma in 30 draws of the
+* follower alone at tt, 8/2 units 3.3 mV in 20. The kick drives FD at wake.
+xpm1  FD     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=2  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xpm2  FN     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=2  ad=2.32   as=2.32   pd=16.58  ps=16.58
 * NM1, NM2: ratio 3 from 4/4 units. PSENSE follows VDD, and the sink's drain
 * conductance moves its current with the supply, so the units are long. 8/4
 * units doubled FN's gate area, which the kick must charge at wake.

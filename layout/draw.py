@@ -314,7 +314,7 @@ FOLLOWER = rows_of(RESISTORS, 2) + [
     # ENB falls at wake and pulled FN 0.25 V below VSS through 24 fF.
     [PTAP, n(0.5, 1, "ENB", "EN", "VSS"), PTAP, NM_OUT, NM_IN, NM_OUT, NM_OUT, PTAP,
      n(1, 1, "FN", "ENB", "VSS"), PTAP],
-    [NTAP, p(8, 1, "FD", "FD", "VDD"), p(8, 1, "FN", "FD", "VDD"), NTAP,
+    [NTAP, p(8, 2, "FD", "FD", "VDD"), p(8, 2, "FN", "FD", "VDD"), NTAP,
      p(1, 1, "ENB", "EN", "VDD"), p(1, 1, "PSENSE", "EN", "VDD"), p(1, 1, "FD", "EN", "VDD"), NTAP],
     # full-height taps keep every point of the 10 um units within 15 um of one
     [TALL_NTAP] + ([PL] * 5 + [TALL_NTAP]) * 4,
