@@ -97,47 +97,59 @@ which both speed up. The ``temp`` bench prints each block's share at every corne
 
 The pair is four fingers of 0.42 × 0.15 µm, two for each device. Pair B is a diode from VA to node S1,
 and pair A, below the cascode N3, has its gate lifted above S1 by the diode NL. Both pair devices
-carry one unit, so their threshold drops add and dVA/dVth is about 1 + nB/nL, 1.98 V/V. VA sits near
-0.95 V at tt. A negative loop through pair A's gates regulates the current split, and its phase
-margin has a row of its own. While EN is low, VA is parked at VSS, because holding any higher level
-would draw current.
+carry one unit, so their threshold drops add and dVA/dVth is about 1 + nB/nL, 1.93 to 1.97 V/V. VA
+sits near 0.83 V at tt. A negative loop through pair A's gates regulates the current split, and its
+phase margin has a row of its own. While EN is low, VA is parked at VSS, because holding any higher
+level would draw current.
 
 Every current ratio is built from repeated units, because the kit's width bins make a wider device
-no true multiple. P2 is two 4/2 pfet units and PL and PB one each, NS is two 2/4 nfet units of NB,
-and NL is eight 10/1 lvt nfets. Pair B's current is NS's less NL's, so NS must copy NB within about
-2.5 % for the split to hold within 10 %. NL's lvt devices drop about 0.16 V less than a standard
-nfet, which lifts S1 to 174 to 364 mV over the five corners and ±30 mV and keeps NS in saturation.
-NB's drain is held near S1 by the lvt diode NX in series with it, so NS and NB copy at alike drain
-voltages. Measured on the whole core by the ``shift`` bench (commit a2636d7, generator, sensing
-stage and follower extracted), pair A's current over pair B's is 0.943 to 0.972 at tt, 0.911 to
-0.939 at slow, 0.968 to 1.002 at fast, 0.984 to 1.032 at sf and 0.909 to 0.933 at fs over -30 to
-+30 mV, so the two halves carry one unit each within 9 %, and the ``pair_split`` rows hold it within
-10 %. NS's smallest saturation margin is 106 mV at fast, -30 mV and 81 mV at sf, -30 mV. Pair B's
-source is on S1, so its body effect is part of the sensitivity.
+no true multiple. P2 is two 4/2 pfet units and PL and PB one each, NS is two 7/2 nfet units of NB,
+and NL is five 10/0.5 nfet_01v8 units. Pair B's current is NS's less NL's, so NS must copy NB within
+about 2.5 % for the split to hold within 10 %. S1 sits only 73 mV above VSS at sf, -30 mV, where NS
+is close to triode, so NB copies at NS's own drain voltage: NX, six 10/0.5 units with their gates on
+GA, holds NB's drain NBD one NL drop below GA, which is S1. NX has one unit more than NL, which puts
+NBD about 5 mV above S1. With NBD below S1 the sink has a second operating point, NB near VDD and S1
+at VSS, which the operating-point solver found with NX's threshold 12 mV above NL's; 40 mismatch
+draws of the stage gave NBD 5.3 ± 1.8 mV above S1 (design failures, section 1.6). Measured on the
+whole core by the ``shift`` bench (commit 8ee6f80, generator, sensing stage and follower extracted),
+pair A's current over pair B's is 0.988 to 0.998 at tt, 0.977 to 0.986 at slow, 0.996 to 1.011 at
+fast, 1.003 to 1.049 at sf and 0.976 to 0.985 at fs over -30 to +30 mV, and the ``pair_split`` rows
+hold it within 10 %. NS's saturation margin at -30 mV is 87, 130, 54, 20 and 155 mV at tt, slow,
+fast, sf and fs (the least of the chain at tt and fast in the same runs, and ``shift`` runs of the
+stage of commit f0c343b at the other corners); where it is small, the drain match keeps the split. Pair B's source is on S1, so its body effect is part of the sensitivity.
 
 4.3 Follower (ilivet_follower)
 ------------------------------
 
-NF is a thick-oxide nfet_g5v0d10v5 of 8/4 on VA, with 77.75 µm of res_high_po_0p35 (three pieces)
-in its source, so its current is close to linear in VA. Its gate drop, 0.88 V at 0.87 µA at tt and
-0 mV, takes up VA's level, which the sensing stage's lvt devices lift to about 0.95 V; a thin-oxide
-input would need a strong-inversion overdrive whose 1/gm leaves too little gain (design failures,
-sections 3.10 and 3.11). A pfet mirror of 8/1 units, one to one, folds the current onto an nfet sink
-of 8/1 units, two against one, which pulls PSENSE down through the load: ten 10/0.5 pfet units as
-one diode PL in series with 157.35 µm of res_high_po_0p35 in five pieces. The ratio of the two
-resistors sets the gain, 1.81, 1.91 and 1.94 V/V at fast, slow and tt on the ``follower_gain`` bench of
-``signoff/ilivet_follower.toml`` (the drawn follower, commit a2636d7). PL's units keep the W/L of
-20/1 units with a quarter of their gate area, so the sink slews PD and PSENSE down within the wake
-time (design failures, section 3.14). An 8/4 nfet capacitor from EN onto FN lifts the sink's gate
-above its level at wake, so PSENSE starts to fall before VA has settled. While EN is low, PSENSE and
-FD are pulled to VDD and FN to VSS.
+NF is four 0.42/12 nfet_01v8 units on VA in moderate inversion (gm/I of 8 to 12 /V at tt, slow
+and fast, on operating points of the schematic chain), with 120 µm of res_high_po_0p35 (three
+pieces) in their source. Their gate drop takes up VA's level, and near their zero-temperature point
+their current falls only 2 to 6 % over 0 to 70 °C at 0 mV. A pfet mirror of 8/2 units,
+which set most of the follower's mismatch, folds the current one to one onto an nfet sink of 4/4
+units, three against one, which pulls PSENSE down through the load: twenty 10/0.5 pfet units as one
+diode PL in series with 180 µm of res_high_po_0p35 in five pieces. The gain is 1.85, 1.76 and 1.69 V/V at tt, slow and fast on the
+``follower_gain`` bench of ``signoff/ilivet_follower.toml`` (the drawn follower, commit 8ee6f80).
+The sink units are 4 µm long because PSENSE follows VDD and the sink's drain conductance moves its
+current with the supply; with 8/1 units a sink unit moved 9.5 % over 1.62 to 1.98 V at slow,
++30 mV (design failures, section 3.16). While EN is low, PSENSE and FD are pulled to VDD and FN to
+VSS.
 
-The follower's output range is budgeted against the converter: PSENSE spans 0.799 to 0.564 V at
-tt, 0.409 to 0.177 V at slow and 1.140 to 0.920 V at fast over -30 to +30 mV, and at slow, +30 mV
-the output sink keeps 123 mV and the converter's units 126 mV of saturation margin (``shift``
-bench, commit a2636d7, sensing stage and follower extracted). The thick device's gate drop falls
-with temperature faster than a thin one's, which leaves the temperature drift over its row
-(section 5 and design failures, section 3.12).
+At EN the fold's nodes start from the rails, and NF alone would slew them on a few tenths of a
+microamp at the cold, low-VA corners. A wake kick pulls FD down from EN, so PM2 overdrives FN and the
+sink pulls PSENSE and PD down, until four PL units, which carry a fifth of PL's current, charge the
+node KB. KB is then latched high, so the kick acts once per wake and is off in steady state, and
+every node of the fold settles from its overdriven side. A reset on ENB clears KB while EN is low,
+and the kick's path is switched by EN, so it draws no idle current (design failures, section 3.15).
+
+The follower's output range is budgeted against the converter: PSENSE spans 0.778 to 0.556 V at
+tt, 0.353 to 0.136 V at slow and 1.179 to 0.977 V at fast over -30 to +30 mV (``shift`` bench,
+commit 8ee6f80, generator, sensing stage and follower extracted). At slow, +30 mV the output sink
+keeps 48 mV and the converter's units 75 mV of saturation margin, the least of the chain there, and
+the supply drift, which the sink's margin moves, is met at 7.8 mV. With NF's current nearly flat in
+temperature, PSENSE rises with PL's falling drop, about 150 mV over 0 to 70 °C at 0 mV at each
+corner on operating points of the schematic chain, against the ring, which speeds up as the die
+warms. The temperature drift is met at tt and slow and is over its row at fast, -30 mV, where PSENSE
+is highest and the converter nearest its threshold (section 5).
 
 4.4 VCO (ilivet_vco)
 --------------------
@@ -1028,9 +1040,14 @@ carried from 45 nm SOI to SKY130 bulk. The next table gives each change and its 
      - The positive-feedback pair reached only 1.3 V/V at tt and 1.04 to 1.14 V/V at slow in
        simulation, because pair B's share of the current moved about 40 times over corners. DIBL is
        weaker at 0.15 µm than at 45 nm
-   * - Follower mirrored and degenerated by kit resistors
-     - Each gate-source drive is referred to the rail that sets its node, and a resistor ratio holds
-       the gain over corners
+   * - Follower mirrored and degenerated by a kit resistor, with its input in moderate inversion
+     - Each gate-source drive is referred to the rail that sets its node. The thin-oxide input's
+       gate drop takes up VA's level, which a sub-threshold input could take only with a thick-oxide
+       device, and near its zero-temperature point its current leaves PSENSE free to rise with PL's
+       drop as the die warms (section 4.3)
+   * - A latched wake kick on the follower's fold
+     - At the cold, low-VA corners NF's few tenths of a microamp slewed the fold from the rails too
+       late for the wake row (design failures, section 3.15)
    * - Converter degenerated by a kit resistor, with a floor current
      - A linear converter keeps the slope below 1.2 %/mV, where an exponential copy reached 4 to 8 %/mV.
        The floor holds fmin at sf, where the follower leaves the converter nearly off
@@ -1042,8 +1059,9 @@ carried from 45 nm SOI to SKY130 bulk. The next table gives each change and its 
        range and the reading 43 to 171 mV. A current-fed ring sets its own rail, and its frequency
        moved 0.2 to 1.7 % over the supply range at a fixed converter input
    * - Pair body on the substrate
-     - There is no floating SOI body. Pair A's source is on VSS, but pair B's source S1 sits 63 to
-       171 mV above it over corners and ±30 mV, so pair B reads its threshold with that much body bias
+     - There is no floating SOI body. Pair A's source is on VSS, but pair B's source S1 sits 73 to
+       258 mV above it over the five corners and ±30 mV (operating points of the schematic stage), so
+       pair B reads its threshold with that much body bias
    * - 1.8 V supply, 0 to 70 °C
      - The SoC's core domains
    * - On-chip divide-by-4 and 12-bit counter instead of a divide-by-32 for pad probing
@@ -1077,8 +1095,9 @@ project's own rows, and ``signoff run`` judges them at tt, slow (ss, 1.62 V, 0 �
    * - supply
      - Core at 1.62 to 1.98 V in five steps, and the VCO alone at a fixed VDD - PSENSE
    * - wake
-     - Core with EN rising and falling through the kit buffer, at -30, 0 and +30 mV in one run.
-       Settling, the worst of the three, and idle current after the last enable
+     - Core with EN rising and falling through the kit buffer, at -30, 0 and +30 mV in one run, each
+       offset 2.5 µs from EN with its final frequency taken over 1.7 to 2.5 µs. Settling, the worst
+       of the three, and idle current after the last enable
    * - startup
      - Generator and sensing stage from supply ramps of 1 µs and 100 µs and from EN
    * - loops
@@ -1106,7 +1125,11 @@ project's own rows, and ``signoff run`` judges them at tt, slow (ss, 1.62 V, 0 �
 
 The configuration ``signoff/ilivet_skew.toml`` runs the ``shift`` bench at sf and fs (1.8 V, 27 °C)
 with the rows skew_sensitivity, skew_slope, skew_fmin, skew_fmax and skew_prescaler at the
-specification's limits. It is not locked, and ``make test`` runs it like every other configuration.
+specification's limits. The configuration ``signoff/ilivet_wake.toml`` runs the ``wake`` bench with
+the row wake_cold at ff with 1.62 V and with 1.98 V and at tt with 1.62 V, all at 0 °C, where VA is
+lowest and the follower's current least. Neither is locked, and ``make test`` runs them like every
+other configuration. The ten other supply and temperature crossings of tt, ss and ff are in
+``signoff/crossings/ilivet_wake_crossings.toml``, run outside CI (section 5.1).
 
 The ``shift``, ``temp``, ``supply`` and ``mismatch`` benches judge steady figures, so each transient
 starts from the operating point with EN high and reads CKV over 0.3 µs after 0.3 µs. The start from

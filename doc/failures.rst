@@ -61,6 +61,27 @@ settles in 0.12 to 0.25 µs at all five corners, and the split stays within 0.90
 schematic. Eight NL units instead of four keep NS's margin at 106.6 mV at fast, -30 mV with the
 smaller units, whose saturation voltage is higher.
 
+1.6 Level shift and drain match without lvt devices
+---------------------------------------------------
+
+The specification allows no lvt device outside the pair, and NL and NX were lvt (1.4). Each attempt
+below was run on operating points of the generator and this stage, and then on the ``shift`` and
+``loops`` benches with the stage extracted. NL as 32 nfet_01v8 10/1 units and NX as 8 such diodes
+gave a split of 0.886 to 1.080 and NS 34 mV of margin, but 320 µm² of gate on GA and 80 µm² on NB
+took VA 1.33, 1.81 and 0.90 µs to settle at tt, slow and fast. Twenty-four sizings with NL as 12 or
+16 10/0.5 units and NX as a diode of 2 to 8 units kept the split's spread 0.21 to 0.30 wide (best
+0.850 to 1.058), because S1 spans about 180 mV over the corners and a diode NX holds NBD fixed. NL
+and NX with their bodies on S1, which needs a deep n-well, raised VA by about 40 mV but still spread
+the split 0.78 to 1.07. With NX's gate on GA, NBD follows S1 and the split held 0.97 to 1.01, but
+with as many NX as NL units the sink had a second operating point (NB near VDD, S1 at VSS), and VA's
+settling swung between 0.2 and 1.25 µs with NB's unit size, because NB and GA race at wake. Doubling
+the pair's current left VA 57 mV low instead of 122 mV, but the loop kept only 57.6 to 59.6 degrees
+of margin against the row's 60. The stage now has five NL and six NX 10/0.5 units, NX's gate on GA,
+NB and NS of 7/2 units and a 4/8 CC: the split is 0.976 to 1.049 at the five corners, NBD sits about
+5 mV above S1 (5.3 ± 1.8 mV over 40 mismatch draws), VA settles within 0.28 µs of EN, and VA is
+about 122 mV lower than with the lvt devices. NS keeps only 20 mV of margin at sf, -30 mV, where NB
+copies at its drain voltage.
+
 2. Generator
 ============
 
@@ -285,6 +306,60 @@ slow and fast (worst of -30, 0 and +30 mV): PM and NM back to 8/1 units gave 1.0
 and 0.861 µs with the 4/4 mirrors and 0.747, 0.706 and 0.613 µs with the 8/1 mirrors. The last was
 adopted, keeping the most margin on the binding row at the cost of the mirrors' matching
 (section 5.3 of the datasheet). PL's shorter channel lifts PSENSE about 35 mV at every corner.
+
+3.15 Late wake at cold, low-VA corners
+--------------------------------------
+
+At ff, 1.62 V, 0 °C and -30 mV the ``wake`` bench of ``signoff/ilivet_wake.toml`` gave 1.462 µs
+(0.937 and 0.682 µs at 0 and +30 mV), with the generator, the sensing stage and the follower of
+commit 8890bd8 extracted. The locked corners run ff at 70 °C only, so no bench had run it cold. A
+transient of that core with the follower's nodes saved showed VA settled by 0.2 µs, while FD, which
+EN had lifted to 1.79 V, slewed down on NF's 0.23 µA (1.67 V at 0.1 µs, 1.06 V at 0.3 µs, 0.66 V at
+0.5 µs). Until FD was down PM2 gave FN nothing, FN sat at 0.36 to 0.40 V against its 0.497 V, the
+sink carried a few percent of its current, and PSENSE was still at 1.57 V 0.5 µs after EN. Three
+fixes were run on that netlist, each added to it without wiring of its own. Nfet capacitors from ENB onto FD (5/5) and PD (two 6/7) took PD to
+1.01 V by 0.1 µs, but ENB fell more slowly with their load, its switch held FN low through the EN
+edge, and FN sat at 0.22 V (1.49 µs). A kick on FD released when a PL unit's current exceeded a copy
+of the sink's never released, because the kick raised the sink and its copy together and PSENSE sat
+at 0.02 V. A kick on FD released once a PL unit has charged KB, and latched there, gave 0.46 µs, and
+0.41 µs with EN's kick capacitor on FN removed. It was adopted and drawn: the ``wake`` bench then
+gave 0.599, 0.502 and 0.668 µs at ff 1.62 V, ff 1.98 V and tt 1.62 V, all at 0 °C, and 0.575, 0.659
+and 0.480 µs at tt, slow and fast (commit df8e0aa).
+
+3.16 Thin-oxide input
+---------------------
+
+The specification allows no thick-oxide device outside the pair, and NF was a thick nfet_g5v0d10v5
+(3.10). Every attempt below used nfet_01v8 inputs at L of 4 µm or more and was sized on operating
+points of the schematic chain at tt, slow, fast, sf and fs and -30, 0 and +30 mV, then run on the
+``shift``, ``temp`` and ``supply`` benches with every block as a schematic. With the lvt sensing
+stage's VA of 0.89 to 1.20 V, a thin input in strong inversion (one to four 0.42/4 to 0.42/24 units,
+RS of 0.5 to 160 µm, RL of 120 to 400 µm, PL of 10 to 40 units, fold ratio 2 to 4) gave at best 2.85
+V/V as the least sensitivity of tt, slow and fast in 240 random sizings that kept the sink 80 mV of
+margin at slow, +30 mV. An input stacked on a weak-inversion diode took up VA's level but compressed
+the gain at sf (1.43 V/V) and let PSENSE fall 124 mV over 0 to 70 °C at tt, where the thick input's
+rose 40 mV. Both in parallel reached 3.67, 3.26 and 3.60 V/V, but the stack's input sat in triode at
+slow, +30 mV, and the supply drift there was 26.7 mV. The sensing stage without lvt devices (1.6)
+lowered VA by about 122 mV, and the strong-inversion input then fitted. Four 0.42/12 units with RS
+of 120 µm, RL of 184 µm, twenty PL units and a fold of three 8/1 units gave 3.65, 3.38 and 3.43 V/V,
+3.06 V/V at sf, and a temperature drift of 9.1, 2.6 and 21.8 mV at tt, slow and fast, but 13.2 mV of
+supply drift at slow, +30 mV, where a sink unit's current rose 9.5 % with VDD through its drain
+conductance while PSENSE sat at 0.14 V. Sink units of 8/4 brought the supply drift to 6.3 mV at slow
+with forty PL units, but the higher PSENSE at fast left the converter near its threshold there and
+the temperature drift rose to 30.2 mV at fast; with twenty PL units and RL of 175 and 184 µm the
+supply drift was 7.1 and 9.1 mV and the temperature drift 25.6 and 23.0 mV at fast. RL of 180 µm was
+drawn.
+
+The first drawing, with 8/4 fold units, one detector unit and a 0.42/8 kick, woke in 1.05, 1.45 and
+1.22 µs at tt, slow and fast. A transient of that core at slow, -30 mV showed PSENSE's and PD's
+tracks, beside KB's, pull KB 0.3 V below VSS as they fell, and one detector unit, a twentieth of
+PL's current, released the kick only 1.0 µs after EN, while the fold units put about 1 pF on FN.
+KB's devices moved to rows of their own (19 fF to PSENSE and PD became 5 fF to PD), with two
+detector units wake at slow, -30 mV was 0.94 µs, with four and a 0.42/4 kick 0.77 µs, and with 4/4
+fold units 0.66 µs (those sizes altered in the extracted netlist); the last was drawn (commit
+f2f8289). Its follower's share of the mismatch spread was 5.40 mV σ in the ``mismatch`` bench's 30
+draws at tt, set by the 8/1 fold mirror: 20 draws of the follower alone gave 3.28 mV with 8/2 mirror
+units against 5.39 mV in 30 with 8/1, and the 8/2 units were drawn (commit 8ee6f80).
 
 4. VCO and prescaler
 ====================

@@ -123,6 +123,6 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 | `model/` | `ilivet_model.sv`, the real-number model of the analog chain, and a runner of its conversions at listed points |
 | `flow/` | Settings, constraints, hooks and timing script of the conversion logic in the stock OpenROAD flow, and its run script |
 | `layout/` | `draw.py`, the klayout.db script of the drawn blocks, and `plot.py` for their pictures |
-| `signoff/` | `ilivet.toml`, the locked `ilivet.limits.toml`, `ilivet_skew.toml` for the core at sf and fs, one configuration for each drawn block, `pending`, and in `crossings/` and `curves/` the configurations of runs outside CI |
+| `signoff/` | `ilivet.toml`, the locked `ilivet.limits.toml`, `ilivet_skew.toml` for the core at sf and fs, `ilivet_wake.toml` for the wake at cold crossings, one configuration for each drawn block, `pending`, and in `crossings/` and `curves/` the configurations of runs outside CI |
 | `tests/` | pytest, with `cases/` for inputs written here |
 | `doc/` | `datasheet.rst`, `design_review.rst`, `failures.rst`, and the generators of the results table and the plots |
