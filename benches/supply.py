@@ -12,12 +12,12 @@ SHIFTS_MV = [-30, 0, 30]
 
 ENDS_V = [1.62, 1.80, 1.98]
 
-# Zero offset sweeps all five supplies; there the reading of commit 47ecdaf was
-# not monotonic at tt (-0.32, -0.10, 0, +0.33, +0.29 mV from 1.62 to 1.98 V). At -30 and +30 mV the
-# full sweep of commit 47ecdaf, the sensing stage and follower extracted, was
-# monotonic at tt, slow and fast (largest +30 mV, slow: 0, 5.08, 6.44, 7.27,
-# 7.58 mV), so the ends and the middle give the spread there and keep the bench
-# within CI's CPU time.
+# Zero offset sweeps all five supplies. At -30 and +30 mV the ends and the
+# middle keep the bench within CI's CPU time. Full five-point sweeps of commit
+# 8ee6f80 (sensing stage and follower extracted) gave the same worst drift at
+# tt, slow and fast (2.26, 7.78 and 2.32 mV, each at a monotonic offset; +30 mV,
+# slow: 0, 4.79, 6.21, 7.29, 7.78 mV); where a sweep bends, the ends and the
+# middle read at most 0.12 mV less (-30 mV, tt: -0.12, -0.23, 0, -0.40, -0.28 mV).
 SWEEPS_V = {-30: ENDS_V, 0: SUPPLIES_V, 30: ENDS_V}
 STOP = bench.SETTLE + bench.WINDOW
 

@@ -12,11 +12,12 @@ SHIFTS_MV = [-30, 0, 30]
 
 ENDS_C = [0, 35, 70]
 
-# Zero offset sweeps all five temperatures. At -30 and +30 mV the full sweep of
-# commit 47ecdaf, the sensing stage and follower extracted, rose monotonically
-# with temperature at tt, slow and fast (+30 mV, fast: -44.5, -33.9, -22.6,
-# -11.5, 0 mV), so the ends and the middle give the spread there and keep the
-# bench within CI's CPU time.
+# Zero offset sweeps all five temperatures. At -30 and +30 mV the ends and the
+# middle keep the bench within CI's CPU time. Full five-point sweeps of commit
+# 8ee6f80 (sensing stage and follower extracted) gave the same worst drift at
+# tt, slow and fast (8.89, 3.09 and 25.22 mV, each at a monotonic offset); where
+# a sweep bends, the ends and the middle read at most 0.34 mV less (+30 mV,
+# fast: -7.66, -8.00, -6.35, -3.13, 0 mV).
 SWEEPS_C = {-30: ENDS_C, 0: TEMPS_C, 30: ENDS_C}
 
 

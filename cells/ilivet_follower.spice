@@ -32,10 +32,10 @@ xrs2  RS2    VSS  VSS sky130_fd_pr__res_high_po_0p35 l=40
 * Fold
 * ------------------------------------------------------------------------------
 * The output current is folded onto an nfet sink, so that PSENSE can fall to
-* 0.13 V at slow, +30 mV without starving NF.
+* 0.14 V at slow, +30 mV without starving NF.
 * PM1, PM2: unit pfet mirror of 8/2 units. They set most of the follower's
-* mismatch, and 8/1 units spread the reading 5.4 mV sigma in 30 draws of the
-* follower alone at tt, 8/2 units 3.3 mV in 20. The kick drives FD at wake.
+* share of the mismatch spread, 3.68 mV sigma on the mismatch bench at tt
+* against 5.40 mV with 8/1 units. The kick drives FD at wake.
 xpm1  FD     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=2  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xpm2  FN     FD   VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=2  ad=2.32   as=2.32   pd=16.58  ps=16.58
 * NM1, NM2: ratio 3 from 4/4 units. PSENSE follows VDD, and the sink's drain
@@ -93,7 +93,7 @@ xkdd  KB     PD   VDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.5 ad=2.9    as=2.9 
 * hold: weak, so that the reset overpowers it as EN falls
 xkh   KB     KF   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xkr   KB     ENB  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-* inverter: weak pull-up, so that KF flips with KB near 0.5 V
+* inverter: weak pull-up, so that KF flips with KB at 0.60 to 0.70 V
 xkip  KF     KB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xkin  KF     KB   VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 * kick: 0.42/4, several uA into FD; EN's switch keeps it open while idle

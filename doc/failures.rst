@@ -324,7 +324,9 @@ of the sink's never released, because the kick raised the sink and its copy toge
 at 0.02 V. A kick on FD released once a PL unit has charged KB, and latched there, gave 0.46 µs, and
 0.41 µs with EN's kick capacitor on FN removed. It was adopted and drawn: the ``wake`` bench then
 gave 0.599, 0.502 and 0.668 µs at ff 1.62 V, ff 1.98 V and tt 1.62 V, all at 0 °C, and 0.575, 0.659
-and 0.480 µs at tt, slow and fast (commit df8e0aa).
+and 0.480 µs at tt, slow and fast (commit df8e0aa). With the thin-oxide follower of section 3.16 and
+its drawn kick, the wake is 0.556 to 0.682 µs at every supply and temperature crossing of tt, ss and
+ff, the worst at -30 mV each time (commit 8ee6f80; datasheet, section 5.1).
 
 3.16 Thin-oxide input
 ---------------------
