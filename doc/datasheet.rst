@@ -174,8 +174,8 @@ bleed. The VCO's netlist holds these parts:
        section 4.18)
    * - Floor
      - nine 2/1 pfets and one 0.5/0.5 pfet on VBP, into VR
-     - Holds the frequency above 100 MHz at sf, -30 mV, where the follower leaves the converter
-       nearly off. A bias, not a ratio. More floor lowers the slope at sf and adds PTAT drift
+     - Holds the frequency above 100 MHz at sf, 1.8 V, 27 °C and -30 mV, where the follower leaves
+       the converter nearly off. A bias, not a ratio. More floor lowers the slope at sf and adds PTAT drift
    * - Supply bleed
      - four 0.42/8 nfets in series from VR to VSS, gates on EN
      - Takes 1.2 to 2.1 µA off VR over 1.62 to 1.98 V at slow, so the VCO slows 2.8 % over the supply
@@ -273,34 +273,34 @@ the kit's corners: the kit moves the pair's delvto by +62 and -62 mV at ss and f
      - Slope (%/mV)
    * - tt
      - 0
-     - 153.1
-     - 272.4
-     - 0.966
+     - 161.5
+     - 276.7
+     - 0.902
    * - slow (ss)
      - +62 mV
-     - 188.9
-     - 310.4
-     - 0.810
+     - 217.4
+     - 330.9
+     - 0.683
    * - fast (ff)
      - -62 mV
-     - 180.9
-     - 277.4
-     - 0.742
+     - 173.7
+     - 245.2
+     - 0.601
    * - sf
      - -112 mV
-     - 102.9
-     - 126.1
-     - 0.361
+     - 103.3
+     - 128.6
+     - 0.390
    * - fs
      - +112 mV
-     - 296.7
-     - 433.2
-     - 0.622
+     - 307.8
+     - 440.6
+     - 0.590
 
-Every corner lies between 100 and 818 MHz. The sf corner has the least margin: there VA is 0.70 V at
--30 mV, the lowest of any corner, the follower's NF carries least, and VDD - PSENSE of about 0.82 V
+Every corner lies between 100 and 818 MHz. The sf corner has the least margin: there VA is 0.58 V at
+-30 mV, the lowest of any corner, the follower's NF carries least, and VDD - PSENSE of about 0.83 V
 leaves the converter near its own threshold, so the floor carries most of the ring's current (``shift``
-bench of the skew configuration, commit a2636d7). fmin and the slope pull against each other there
+bench of the skew configuration in the same run). fmin and the slope pull against each other there
 through the floor (design failures, section 4.19). The follower's output range was re-budgeted
 against the converter for the slow and fast corners (section 4.3), and at sf its gain still falls
 short (design failures, section 3.13).
@@ -310,8 +310,8 @@ curve is the VCO alone with the extracted generator, PSENSE held through 100 kΩ
 0.5 to 1.6 V, against the current of the converter and floor pfets into VR. The shaded span of each
 corner is its operating range at -30 to +30 mV, taken from the core's ``shift`` bench in the same run
 (generator, sensing stage and follower extracted), sf and fs included. The curves were not rerun with
-the follower of commit a2636d7, which moves those spans (section 4.3); its PSENSE levels are in the
-``shift`` figures of section 5.
+the followers of commit a2636d7 and later, which move those spans; PSENSE's levels in the current
+design are in section 4.3.
 
 .. image:: vco_transfer.png
    :width: 60 %
@@ -331,11 +331,12 @@ with clocked keepers divide by 4. Every device is at L = 0.5 µm, with the W/L o
 L = 0.3 µm cut (unit 0.7/0.5 nfet and 1.4/0.5 pfet). The prescaler has no reset, and its starting
 phase moves the count by at most one.
 
-The longer devices cost power where the ring is fast. On the ``shift`` bench at 0 mV the core drew
-221 µW at fs with the L = 0.3 µm prescaler and 297 µW with this one (the CI run of section 5). The
-power row is stated at tt only, where a conversion draws 166 µW. A trial with minimum keepers and a
-second divider at 3/5 of the width drew 24 µW less at fs, but put the prescaler_shift row at its
-limit of one edge at fast, and it was not adopted.
+The longer devices cost power where the ring is fast. On the ``shift`` bench at fs, 0 mV the core's
+power rose from 221 to 297 µW when the prescaler went to L = 0.5 µm (design failures, section 4.21),
+and with the current blocks it is 265 µW there (220 and 309 µW at -30 and +30 mV; the CI run of
+section 5). The power row is stated at tt only; its scope and its figures are in section 5. A trial
+with minimum keepers and a second divider at 3/5 of the width drew 24 µW less at fs, but put the
+prescaler_shift row at its limit of one edge at fast, and it was not adopted.
 
 4.6 Conversion logic (ilivet_ctrl)
 -----------------------------------
@@ -349,6 +350,11 @@ taken through OpenROAD's stock flow on sky130hd by ``flow/run.sh``, with CLK at 
 4.07 ns, which is the specification's highest VCO frequency of 818 MHz divided by 4, with 20 % margin.
 The three crossings are constrained as the synchronisers that they are. The flow's figures are in
 section 5.5.
+
+CK4 drives one clock-buffer input. The stock flow builds a clock tree on CK4, so the prescaler drives
+the tree's root, one clock-buffer input, beyond the core's own 15 fF of wire, and the counter's
+flip-flops hang on the tree. The benches load CK4 with one sky130_fd_sc_hd__inv_1 input. With the
+counter's clock pins on CK4 directly, without a clock buffer, the power row is missed at +30 mV.
 
 4.7 Real-number model (ilivet_model)
 ------------------------------------
@@ -413,11 +419,13 @@ and runs the model at the same points in Icarus. The points are in the next tabl
 The figures of the sign-off run are in the next table. The generator, the sensing stage and the
 follower are drawn, and every bench simulates their extracted netlists (capacitance only). The VCO and
 the prescaler are still schematics with estimated wire loads. The source column gives what signoff
-reports for each row, which is schematic while any block of the row's bench is one.
+reports for each row, which is schematic while any block of the row's bench is one. An open row is in
+``signoff/pending`` with its reason, and its status names the corners that miss; a stretch row gates
+nothing, and its status says whether it is met.
 
 .. results begin
 
-The table is generated by ``doc/results_table.py`` from ``spec/values.csv`` of the `.ci/run` of commit d04916c on a clean clone, 2026-12-24 (4351 s).
+The table is generated by ``doc/results_table.py`` from ``spec/values.csv`` of the `.ci/run` of commit b5eb2cb on a clean clone, 2026-12-25 (3378 s).
 
 .. list-table:: Characteristics
    :header-rows: 1
@@ -432,31 +440,31 @@ The table is generated by ``doc/results_table.py`` from ``spec/values.csv`` of t
      - Status
    * - sensitivity
      - ≥ 3
-     - 3.847
-     - 3.81
-     - 3.544
+     - 3.625
+     - 3.467
+     - 3.257
      - V/V
      - schematic
      - met
    * - vco_slope
      - ≥ 0.3
-     - 0.9661
-     - 0.8099
-     - 0.7418
+     - 0.9023
+     - 0.6829
+     - 0.6008
      - %/mV
      - schematic
      - met
    * - vco_fmin
      - ≥ 100
-     - 153.1
-     - 188.9
-     - 180.9
+     - 161.5
+     - 217.4
+     - 173.7
      - MHz
      - schematic
      - met
    * - power
      - ≤ 200
-     - 154.4
+     - 157.6
      -  
      -  
      - uW
@@ -464,33 +472,33 @@ The table is generated by ``doc/results_table.py`` from ``spec/values.csv`` of t
      - met
    * - temp_drift
      - ≤ 20
-     - 33.63
-     - 28.66
-     - 46.61
+     - 8.89
+     - 3.09
+     - 25.22
      - mV
      - schematic
-     - open
+     - open at fast
    * - supply_drift
      - ≤ 10
-     - 6.014
-     - 9.074
-     - 6.253
+     - 2.256
+     - 7.784
+     - 2.32
      - mV
      - schematic
      - met
    * - wake
      - ≤ 1
-     - 0.7471
-     - 0.7063
-     - 0.6129
+     - 0.6282
+     - 0.674
+     - 0.5743
      - us
      - schematic
      - met
    * - startup
      - ≤ 2
-     - 0.3126
-     - 0.3747
-     - 0.2638
+     - 0.3125
+     - 0.3726
+     - 0.2637
      - us
      - schematic
      - met
@@ -504,15 +512,15 @@ The table is generated by ``doc/results_table.py`` from ``spec/values.csv`` of t
      - met
    * - conversion
      - ≥ 500 and ≤ 4094
-     - 1028
-     - 1249
-     - 1084
+     - 1064
+     - 1384
+     - 991
      - counts
      - schematic
      - met
    * - reading
      - ≥ 1
-     - 9.95
+     - 9.6
      -  
      -  
      - counts/mV
@@ -520,17 +528,17 @@ The table is generated by ``doc/results_table.py`` from ``spec/values.csv`` of t
      - met
    * - model_counts
      - ≥ 1
-     - 9.933
-     - 10.05
-     - 8.067
+     - 9.7
+     - 9.517
+     - 5.95
      - counts/mV
      - model
      - met
    * - model_agreement
      - ≤ 3
-     - 0.6072
-     - 0.3791
-     - 2.081
+     - 0.5389
+     - 0.4302
+     - 1.446
      - %
      - model against schematic
      - met
@@ -576,102 +584,107 @@ The table is generated by ``doc/results_table.py`` from ``spec/values.csv`` of t
      - met
    * - temp_drift_stretch
      - ≤ 6
-     - 33.63
-     - 28.66
-     - 46.61
+     - 8.89
+     - 3.09
+     - 25.22
      - mV
      - schematic
-     - stretch
+     - stretch, missed at tt and fast
    * - mismatch_stretch
      - ≤ 3
-     - 6.047 (sigma of 30 samples)
+     - 5.386 (sigma of 30 samples)
      -  
      -  
      - mV
      - schematic
-     - stretch
+     - stretch, missed
    * - vco_fmax
      - ≤ 818
-     - 272.4
-     - 310.4
-     - 277.4
+     - 276.7
+     - 330.9
+     - 245.2
      - MHz
      - schematic
      - met
    * - pair_split
      - ≥ 0.9 and ≤ 1.1
-     - 0.943
-     - 0.9105
-     - 0.9679
+     - 0.9881
+     - 0.9769
+     - 1.011
      - A/A
      - schematic
      - met
    * - prescaler_shift
      - ≤ 1
-     - 0.5
+     - 0.25
+     - 0.25
      - 0.75
-     - 0.5
      - edges
      - schematic
      - met
    * - idle
      - ≤ 50
-     - 0.7823
-     - 0.4518
-     - 21.58
+     - 1.219
+     - 1.161
+     - 21.81
      - nA
      - schematic
      - met
    * - prescaler_convert
      - ≤ 2
      - 0.25
-     - 0.5
      - 0
+     - 0.25
      - counts
      - schematic
      - met
    * - sense_loop
      - ≥ 60
-     - 70.7
-     - 71.25
-     - 71.13
+     - 65.73
+     - 65.82
+     - 66.79
      - deg
      - extracted
      - met
    * - mismatch_bias
      - ≤ 3
-     - 0.9327 (sigma of 30 samples)
+     - 0.8253 (sigma of 30 samples)
      -  
      -  
      - mV
      - schematic
-     - stretch
+     - stretch, met
    * - mismatch_sense
      - ≤ 3
-     - 1.281 (sigma of 30 samples)
+     - 1.24 (sigma of 30 samples)
      -  
      -  
      - mV
      - schematic
-     - stretch
+     - stretch, met
    * - mismatch_follower
      - ≤ 3
-     - 4.885 (sigma of 30 samples)
+     - 3.681 (sigma of 30 samples)
      -  
      -  
      - mV
      - schematic
-     - stretch
+     - stretch, missed
    * - mismatch_vco
      - ≤ 3
-     - 1.475 (sigma of 30 samples)
+     - 1.619 (sigma of 30 samples)
      -  
      -  
      - mV
      - schematic
-     - stretch
+     - stretch, met
 
 .. results end
+
+The power row covers the five analog blocks and the enable buffer, at 0 mV with CK4 on one gate input,
+not the conversion logic on the same VDD, whose power is not estimated yet. It rises with the pair's
+threshold: in the same run the ``shift`` bench at tt, whose supply also feeds CK4's load, gave
+157.8 µW at 0 mV and 197.6 µW at +30 mV, against the power row's 157.6 µW from the conversion at 0 mV.
 
 The configuration ``signoff/ilivet_skew.toml`` runs the core's ``shift`` bench at the kit's skewed
 corners sf and fs (1.8 V, 27 °C), where the kit moves the pair's delvto by -112 and +112 mV, with rows
@@ -679,7 +692,7 @@ of the project's own at the specification's limits. The next table gives its fig
 
 .. skew results begin
 
-The table is generated by ``doc/results_table.py`` from ``spec/values.csv`` of the `.ci/run` of commit d04916c on a clean clone, 2026-12-24 (4351 s).
+The table is generated by ``doc/results_table.py`` from ``spec/values.csv`` of the `.ci/run` of commit b5eb2cb on a clean clone, 2026-12-25 (3378 s).
 
 .. list-table:: Characteristics at the skewed corners
    :header-rows: 1
@@ -693,48 +706,52 @@ The table is generated by ``doc/results_table.py`` from ``spec/values.csv`` of t
      - Status
    * - skew_sensitivity
      - ≥ 3
-     - 2.845
-     - 4.021
+     - 2.943
+     - 3.922
      - V/V
      - schematic
-     - open
+     - open at sf
    * - skew_slope
      - ≥ 0.3
-     - 0.3615
-     - 0.6216
+     - 0.3903
+     - 0.5904
      - %/mV
      - schematic
      - met
    * - skew_fmin
      - ≥ 100
-     - 102.9
-     - 296.7
+     - 103.3
+     - 307.8
      - MHz
      - schematic
      - met
    * - skew_fmax
      - ≤ 818
-     - 126.1
-     - 433.2
+     - 128.6
+     - 440.6
      - MHz
      - schematic
      - met
    * - skew_pair_split
      - ≥ 0.9 and ≤ 1.1
-     - 1.032
-     - 0.9087
+     - 1.049
+     - 0.9765
      - A/A
      - schematic
      - met
    * - skew_prescaler
      - ≤ 1
-     - 0.5
-     - 0.5
+     - 0.75
+     - 1
      - edges
      - schematic
      - met
 
 .. skew results end
+
+The configuration ``signoff/ilivet_wake.toml`` runs the ``wake`` bench at 0 °C, where VA is lowest,
+with the row wake_cold (at most 1 µs). In the same run the wake settled in 0.645 µs at ff with
+1.62 V, 0.578 µs at ff with 1.98 V and 0.682 µs at tt with 1.62 V (section 5.1 gives every crossing).
 
 5.1 Crossings of the ranges
 ---------------------------
@@ -871,7 +888,7 @@ dummy, A, B, B, A, dummy, with the dummies' terminals on VSS, and the mirror uni
 The follower's resistors are drawn in pieces whose inner nets are strapped on met1. Each drawn block
 has a configuration of its own. All three were clean in KLayout and Magic DRC and matched in netgen LVS
 in the ``signoff run`` of each configuration, and the table below gives their figures from the
-clean-clone CI run of commit d04916c.
+clean-clone CI run of section 5.
 
 .. list-table:: Drawn blocks
    :header-rows: 1
@@ -884,25 +901,22 @@ clean-clone CI run of commit d04916c.
    * - ilivet_bias
      - 2457.6
      - 264.7
-     - unit current 0.355 (slow) to 0.566 (fast) µA
+     - unit current 0.355 (slow) to 0.566 (fast) µA, 0.437 at tt
    * - ilivet_sense
-     - 1654.5
-     - 186.0
-     - dVA/dVth 1.959 (fast) to 1.992 (slow) V/V, 1.982 at tt
+     - 1570.0
+     - 183.8
+     - dVA/dVth 1.930 (fast) to 1.971 (slow) V/V, 1.958 at tt
    * - ilivet_follower
-     - 4659.8
-     - 345.6
-     - dPSENSE/dVA 1.81 (fast) to 1.94 (tt) V/V, 1.91 at slow
+     - 7899.5
+     - 647.8
+     - dPSENSE/dVA 1.69 (fast) to 1.85 (tt) V/V, 1.76 at slow
 
-The generator's wiring slowed its start: at commit 12b7e1a, with one replica core, the ``startup``
-bench's worst case at tt settled in 0.864 µs with the generator and the sensing stage extracted,
-against 0.480 µs with both as schematics (``signoff sim``). The redrawn generator of three cores
-settles in 0.312, 0.372 and 0.263 µs at tt, slow and fast in the CI run of commit b95f1fd. The follower's wiring slowed the wake, which its
-kick capacitor restores at tt and fast (design failures, section 3.9). In the clean-clone CI run of
-commit c0ec53c, with all three blocks extracted, ``wake`` settled in 0.914 µs at tt, 1.092 µs at slow
-and 0.658 µs at fast, and the follower's own row gave 1.96, 1.69 and 1.70 V/V. The generator has
-since been redrawn with three replica cores and the kick at VDD, and the wake of the current design,
-judged at -30, 0 and +30 mV, is in the table of section 5.
+The generator's wiring slowed its start with one replica core (design failures, sections 2.3 and
+2.4), and the follower's wiring slowed the wake (section 3.9), as did NF's small current at the cold,
+low-VA corners (section 3.15). With the generator's three replica cores and
+the follower's latched wake kick, the ``startup`` and ``wake`` rows of section 5 are met with all
+three blocks extracted: the start settles in 0.313, 0.373 and 0.264 µs and the wake, the worst of -30,
+0 and +30 mV, in 0.628, 0.674 and 0.574 µs at tt, slow and fast.
 
 .. image:: layout_ilivet_sense.png
    :width: 60 %
@@ -926,8 +940,7 @@ PSENSE more than 5 mV from the mean of the matching transients, or if a share li
 resistors keep their draw in every share point, so each share holds the resistors' mismatch too.
 
 The next table gives the spread of 30 fixed-seed samples at tt from the ``mismatch`` bench of the
-clean-clone CI run of commit d04916c, with the generator, the sensing stage and the follower
-extracted.
+clean-clone CI run of section 5, with the generator, the sensing stage and the follower extracted.
 
 .. list-table:: Mismatch shares at tt, σ of 30 samples
    :header-rows: 1
@@ -937,30 +950,29 @@ extracted.
      - σ (mV)
      - Range (mV)
    * - Reading, every device but the pair
-     - 6.05
-     - -10.7 to 10.4
+     - 5.39
+     - -9.1 to 13.9
    * - Generator
-     - 0.93
-     - -1.6 to 1.7
+     - 0.83
+     - -1.4 to 1.6
    * - Sensing stage without the pair
-     - 1.28
-     - -2.4 to 2.4
+     - 1.24
+     - -2.5 to 2.6
    * - Follower
-     - 4.89
-     - -9.0 to 8.3
+     - 3.68
+     - -9.1 to 7.6
    * - VCO
-     - 1.47
-     - -3.2 to 2.8
+     - 1.62
+     - -4.5 to 2.3
 
-The follower dominates: its fold mirrors are 8/1 units, kept for the wake row where 4/4 units would
-cut their σVT by 1/√2 (design failures, section 3.14), and its NF is a single thick-oxide 8/4 device
-(σVT about 1.45 mV). The VCO's five 10/1 converter units give less than the four of the earlier VCO
-(3.41 mV at commit fcfb16d). The stretch row of 3 mV is not met.
+The follower dominates, and its 8/2 fold mirror sets most of its share (design failures, section
+3.16). The stretch rows of 3 mV are missed by the reading and the follower and met by the generator,
+the sensing stage and the VCO.
 
 5.4 Model
 ---------
 
-The next table gives the ``model`` bench's figures from the clean-clone CI run of commit d04916c,
+The next table gives the ``model`` bench's figures from the clean-clone CI run of section 5,
 with the generator, the sensing stage and the follower extracted and the VCO and the prescaler as
 schematics. The error is the model's CKV frequency against the core's at the agreement points of
 section 4.7, and the counts per mV come from the model's own conversions at -30 and +30 mV.
@@ -974,17 +986,17 @@ section 4.7, and the counts per mV come from the model's own conversions at -30 
      - Where
      - Model counts per mV
    * - tt
-     - 0.61
-     - -30 mV (model 154.07 against 153.14 MHz)
-     - 9.93
+     - 0.54
+     - 70 °C (model 217.86 against 219.04 MHz)
+     - 9.70
    * - slow
-     - 0.38
-     - 70 °C (model 305.17 against 304.02 MHz)
-     - 10.05
+     - 0.43
+     - -30 mV (model 216.48 against 217.42 MHz)
+     - 9.52
    * - fast
-     - 2.08
-     - 0 °C (model 156.15 against 152.97 MHz)
-     - 8.07
+     - 1.45
+     - 0 °C (model 177.23 against 174.70 MHz)
+     - 5.95
 
 Records too long for CI use the model. ``make curves`` runs the ``model_sweep`` bench at each corner,
 which makes the same fit from block runs, converts from -60 to +60 mV in steps of 1 mV, from 0 to 70 °C
@@ -1045,15 +1057,15 @@ where the follower leaves the converter near its own threshold. At slow it flatt
 which is where that follower's output sink ran short of headroom. Beyond
 ±45 mV the model extrapolates its fit, and the core was run only at -60 and +60 mV, where the model is
 within 3.27 %, so the shape of these ends, the turn at fast included, is a model's estimate that no
-transistor run has confirmed. Over the supply range at slow the model reads 8.51 mV where the
-``supply`` bench reads 7.80 mV on the core at five supplies, and over temperature at fast
-17.08 mV where the ``temp`` bench reads 19.39 mV (the CI run of section 5). The temperature row
-at fast has little margin (design failures, section 4.17).
+transistor run has confirmed. Over the supply range at slow the model read 8.51 mV where the
+``supply`` bench read 7.80 mV on the core at five supplies, and over temperature at fast 17.08 mV
+where the ``temp`` bench read 19.39 mV, both in the clean-clone CI run of commit b95f1fd, whose
+blocks are those of commit c613a17.
 
 These sweeps and the two plots below come from the sensing stage and follower of commit c613a17 and
-were not rerun with those of commit a2636d7 (design failures, sections 1.4 and 3.10 to 3.14); the
-``model`` bench's figures of the current design are in the first table of this section, and its
-temperature drift is over its row (section 5).
+were not rerun with those of commit a2636d7 and later (design failures, sections 1.4 to 1.6 and 3.10
+to 3.16); the ``model`` bench's figures of the current design are in the first table of this section,
+and its temperature drift is over its row at fast (section 5).
 
 .. image:: model_count.png
    :width: 60 %
@@ -1064,13 +1076,15 @@ temperature drift is over its row (section 5).
 5.5 Conversion logic
 --------------------
 
-The ``logic`` bench ran 810 checks in the clean-clone CI run of commit b95f1fd, with none failed
+The ``logic`` bench ran 810 checks in the clean-clone CI run of section 5, with none failed
 and no unknown outputs after reset. The ``flow`` bench of the same run took
 the logic through the stock flow to 219 cells in 2,618 µm² of standard cells (well taps included)
 on a die of 7,397 µm², routed with no route, antenna or unrouted-net violations. With CLK at
 20 ns, CK4 at 4.07 ns, the routed parasitics and a 5 % derate, the worst slack is 0.397 ns at the
 slow Liberty corner (ss, 100 °C, 1.60 V) and 0.143 ns at the fast one (ff, -40 °C, 1.95 V). The
-logic's power is not estimated yet.
+logic's power is not estimated yet, and the power row of section 5 covers the analog blocks and the
+enable buffer, not the conversion logic; the ``shift`` bench at tt gave 157.8 µW at 0 mV and
+197.6 µW at +30 mV in that run.
 
 6. Changes from the published design
 ====================================
@@ -1114,7 +1128,7 @@ carried from 45 nm SOI to SKY130 bulk. The next table gives each change and its 
        late for the wake row (design failures, section 3.15)
    * - Converter degenerated by a kit resistor, with a floor current
      - A linear converter keeps the slope below 1.2 %/mV, where an exponential copy reached 4 to 8 %/mV.
-       The floor holds fmin at sf, where the follower leaves the converter nearly off
+       The floor holds fmin at sf, 1.8 V and 27 °C, where the follower leaves the converter nearly off
    * - A supply bleed from the ring's rail
      - The follower lets VDD - PSENSE grow with the supply; the bleed cancels part of it, so the
        supply row is met at slow (design failures, section 4.17)
@@ -1253,19 +1267,20 @@ from the file times of each run folder, against 150 min, so that a 2-core machin
 CI's 120 minutes. The clean-clone run of commit a863438, after a change of figure names only, gave
 the same figures in 1362 s, with ``convert`` at fast the longest run (662 s) and 132 min in all.
 
-The clean-clone CI run of commit d04916c took 4351 s on this machine's 8 cores, with 436 min of user
-CPU time (``time``). The runs of ``signoff/ilivet.toml`` took 458 min of ngspice threads, from the
-file times of each run folder with ``read``'s two side-by-side conversions counted twice, and those
-of the other four configurations 6 min: ``convert`` 109 min (33.9,
-35.9 and 39.2 min at tt, slow and fast), ``read`` 76 min, ``mismatch`` 102 min for its 30 samples,
-``model`` 35, ``supply`` 35, ``temp`` 30, ``wake`` 28 and the planted faults 24 min. This misses
-both budgets, 30 min of wall time and 150 min of runs, by about three times, and every conversion is
-over the 15 minutes a run should take. The conversions and the 30 samples are set by locked rows.
-The conversion deck is not slower with the new blocks: 6 µs of it took 432 s with the sensing stage
-and follower of commit 47ecdaf and 416 s with those of commit 4554ad0 on the same loaded machine,
-and 3.5 µs took 199 s alone, against 63 s on the machine of commit 9daf348 with the seven-stage
-ring (design failures, section 6.6). ``convert`` and ``read`` may run 60 minutes before signoff
-stops them (design failures, section 6.8).
+The clean-clone CI run of section 5 (commit b5eb2cb) took 3378 s on this machine's 8 cores, with 306
+min of user CPU time (``time``). The runs of ``signoff/ilivet.toml`` took 303 min of ngspice threads,
+from the file times of each run folder with ``read``'s two side-by-side conversions counted twice:
+``convert`` 67 min (20.6, 22.2 and 24.3 min at tt, slow and fast), ``mismatch`` 61 min for its 30
+samples, ``read`` 46, ``wake`` 27, the planted faults 26, ``model`` 26, ``supply`` 21 and ``temp`` 18
+min. Those of the other five configurations took 27 min, 24 of them the three ``wake_cold`` runs. This
+misses both budgets, 30 min of wall time and 150 min of runs, by about two times, and every conversion
+is over the 15 minutes a run should take. The conversions and the 30 samples are set by locked rows.
+At commit d04916c the same run took 4351 s and 464 min of ngspice threads, with conversions of 33.9 to
+39.2 min, and the conversion deck was not slower with the then new blocks: 6 µs of it took 432 s with
+the sensing stage and follower of commit 47ecdaf and 416 s with those of commit 4554ad0 on the same
+loaded machine, and 3.5 µs took 199 s alone, against 63 s on the machine of commit 9daf348 with the
+seven-stage ring (design failures, section 6.6). ``convert`` and ``read`` may run 60 minutes before
+signoff stops them (design failures, section 6.8).
 
 The noise of the clocked circuit is not yet estimated. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the estimate will come from ``.noise``.
@@ -1312,7 +1327,7 @@ its supply or EN is final, 109 µs at most.
 
 Each planted fault is a patch that signoff's faults check applies to a copy of the project, and the
 row or check that it aims at must then fail. The next table gives the five faults and their result in
-the clean-clone CI run of commit b95f1fd.
+the clean-clone CI run of section 5.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -1333,12 +1348,12 @@ the clean-clone CI run of commit b95f1fd.
    * - centroid_cross
      - A finger of pair A drawn with its drain on VA, breaking the common centroid
      - LVS of ilivet_sense
-     - caught, LVS finds 12 nfets in the layout against 11
+     - caught, LVS finds 13 nfets in the layout against 12 (parallel ones as one)
    * - vco_on_va
      - The VCO's converter input wired to VA in place of PSENSE in the core, so the follower is
        bypassed while the blocks that the model is fitted from are unchanged
      - model_agreement
-     - caught, model error 65 to 278 %
+     - caught, model error 60 to 261 %
    * - counter_wraps
      - The saturation term dropped from the counter's enable, so the count wraps past 4095
      - logic_bench
@@ -1370,7 +1385,7 @@ read as signal, so a site is compared with its own reference count or converted 
 and the count at zero shift differs between corners as section 5 shows. The prescaler has no reset,
 so its starting phase moves a count by at most one edge.
 
-The next table gives the count to expect, from the clean-clone CI run of commit b95f1fd. The count at
+The next table gives the count to expect, from the clean-clone CI run of section 5. The count at
 zero shift comes from whole conversions on transistors (row conversion), and the counts per mV from
 the model at each corner (row model_counts) and from whole conversions at tt (row reading).
 
@@ -1383,20 +1398,21 @@ the model at each corner (row model_counts) and from whole conversions at tt (ro
      - slow
      - fast
    * - Count at 0 mV (schematic VCO and prescaler, other blocks extracted)
-     - 1115
-     - 1479
-     - 989
+     - 1064
+     - 1384
+     - 991
    * - Counts per mV, model
-     - 10.45
-     - 9.38
-     - 6.38
+     - 9.70
+     - 9.52
+     - 5.95
    * - Counts per mV, whole conversions
-     - 10.43
+     - 9.60
      - not run
      - not run
 
-At sf and fs no conversion is run. From the ``shift`` bench's CKV at 0 mV in the same run (106.0 and
-412.3 MHz), a count would be about 530 and 2060, and the counts per mV about 1.6 and 11.
+At sf and fs no conversion is run. From the ``shift`` bench's CKV at 0 mV in the same run (108.3 and
+374.8 MHz), a count would be about 540 and 1870, and from its -30 to +30 mV secant the counts per mV
+about 2.1 and 11.
 
 OVF is set when the counter saturates at 4095. The VCO's frequency is held below 818 MHz over the
 reading range at every corner (row vco_fmax), so a count of 4095 is not reached there, and OVF marks

@@ -83,9 +83,26 @@ def entries(values_path, config=MAIN):
                                    for key in where) if where else "")
         sources = sorted({source(row, netlist, bench_table) for _, netlist in found.values()})
         status = "stretch" if row.get("stretch") else ("open" if row["name"] in open_rows else "met")
+        missed = [key.split(",")[0] for key, (value, _) in found.items() if not within(row, value)]
+        if found and row.get("stretch"):
+            status += ", " + (f"missed{at_corners(missed, found)}" if missed else "met")
+        elif found and row["name"] in open_rows and missed:
+            status += at_corners(missed, found)
         if not found:
             status = "not measured, open" if row["name"] in open_rows else "not measured"
         yield [row["name"], limit(row), *cells, row.get("unit", ""), ", ".join(sources) or "-", status]
+
+
+def within(row, value):
+    """Whether a figure keeps the row's limits."""
+    return row.get("min", value) <= value <= row.get("max", value)
+
+
+def at_corners(missed, found):
+    """' at fast' or ' at tt and fast' for the corners that miss; nothing where the row has one figure."""
+    if len(found) < 2:
+        return ""
+    return " at " + " and ".join(missed) if len(missed) < 3 else " at " + ", ".join(missed[:-1]) + " and " + missed[-1]
 
 
 def headings(config):
