@@ -102,7 +102,7 @@ def at_corners(missed, found):
     """' at fast' or ' at tt and fast' for the corners that miss; nothing where the row has one figure."""
     if len(found) < 2:
         return ""
-    return " at " + " and ".join(missed) if len(missed) < 3 else " at " + ", ".join(missed[:-1]) + " and " + missed[-1]
+    return " at " + (" and ".join(missed) if len(missed) < 3 else ", ".join(missed[:-1]) + " and " + missed[-1])
 
 
 def headings(config):
